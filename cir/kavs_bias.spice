@@ -1,0 +1,34 @@
+* kavs_bias: margin bias generator of kavsleepamp (sg13_lv, rppd).
+* Ports: VDD VSS IBIAS VBP VBPC VBN VBNC VPRE
+* IBIAS: 1 uA sourced in by the bench (tb/ibias.inc) or the host chip.
+* Units: NMOS unit 2u/2u (0.25 uA at VBN, weak inversion, IC about 0.3);
+*        PMOS unit 1u/2u (0.25 uA at VBP, IC about 0.8).  Ratios are unit fingers
+*        ("The current mirror", section "The fix: unit devices").
+* Every cascoded lower device has a matching reference-side cascode
+* ("Cascode and wide-swing mirrors", section "Match the reference side, then size by measurement").
+* Cascode source V_x = VDS of a replica lower device held just under its knee (r = 4/5 of its
+* saturated current) + the step of MBN over the cascodes' density, a weak-inversion ratio
+* ("The drop the lower device did not need", section "The cost is in the bias").
+.subckt kavs_bias VDD VSS IBIAS VBP VBPC VBN VBNC VPRE
+* --- NMOS reference: IBIAS into a cascoded diode; VBN is its gate line ---
+XMN1C IBIAS VBNC xr VSS sg13_lv_nmos w=8u l=1u ng=4     ; reference-side cascode, same density as the fold cascodes (0.125 uA/sq)
+XMN1  xr IBIAS VSS VSS  sg13_lv_nmos w=8u l=2u ng=4     ; 4 NMOS units = 1 uA, gate tied to the branch top
+XRBN  IBIAS VBN VSS rppd w=0.5u l=10u                   ; gate-line isolation, about 5 kohm; lets power-down pull VBN and IBIAS apart
+* --- VBP: cascoded NMOS copy of IBIAS into a PMOS diode ---
+* (uncascoded, this copy read 1.43 uA: weak-inversion NMOS at 0.75 V against 0.22 V of VDS)
+XMNPC VBP VBNC xp VSS   sg13_lv_nmos w=8u l=1u ng=4     ; cascode, as XMN1C
+XMNP  xp VBN VSS VSS    sg13_lv_nmos w=8u l=2u ng=4     ; 4 units = 1 uA
+XMPB  VBP VBP VDD VDD   sg13_lv_pmos w=4u l=2u ng=4     ; 4 PMOS units = 1 uA; VBP feeds the tail, stage-2 load and the generator
+* --- VBNC: PMOS source, diode MBN on a replica lower device MRN ---
+XMPN  VBNC VBP VDD VDD  sg13_lv_pmos w=4u l=2u ng=4     ; 4 PMOS units = 1 uA into the generator
+XMBN  VBNC VBNC yn VSS  sg13_lv_nmos w=1u l=4u          ; density 1 uA/0.25 sq = 32 x the fold cascodes': the margin step
+XMRN  yn VBN VSS VSS    sg13_lv_nmos w=10u l=2u ng=5    ; replica lower device, 5 units (1.25 uA saturated) at 1 uA: just under its knee
+* --- VBPC: NMOS sink, diode MBP on a replica lower PMOS MRP ---
+XMNCC VBPC VBNC xc VSS  sg13_lv_nmos w=8u l=1u ng=4     ; cascode, as XMN1C
+XMNC  xc VBN VSS VSS    sg13_lv_nmos w=8u l=2u ng=4     ; 4 units = 1 uA out of the generator
+XMBP  VBPC VBPC yp VDD  sg13_lv_pmos w=1u l=2u          ; density 32 x the load cascodes': the margin step
+XMRP  yp VBP VDD VDD    sg13_lv_pmos w=5u l=2u ng=5     ; replica lower PMOS, 5 units (1.25 uA saturated) at 1 uA
+* --- VPRE: replica VGS of the stage-2 driver at 1/8 of its current ---
+XMPV  VPRE VBP VDD VDD  sg13_lv_pmos w=4u l=2u ng=4     ; 4 PMOS units = 1 uA (stage-2 load is 32 units = 8 uA)
+XMNV  VPRE VPRE VSS VSS sg13_lv_nmos w=0.25u l=2u       ; one finger of the driver (8 x 0.25u/2u)
+.ends kavs_bias

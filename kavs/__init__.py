@@ -1,0 +1,1 @@
+"""kavsleepamp measuring code: raw-file reader, measurements, bench post scripts."""

@@ -1,0 +1,85 @@
+// kavs_seq: wake-up sequencer of the kavsleepamp op amp macro.
+//
+// EN drives the analog macro directly; this block only makes PRE and READY.
+//   PRE   rises with EN (combinational, no clock) and falls N_PRE clock
+//         cycles after the 2-flop-synchronised EN goes high.
+//   READY rises N_RDY clock cycles after PRE falls.
+//   EN low or rst_n low clears every flop asynchronously, so PRE and READY
+//   drop at once, not at the next clock.
+//
+// Clock edges counted from EN's rise (an edge that coincides with it counted
+// as the first): PRE falls on edge N_PRE+2, or N_PRE+3 when EN lands inside
+// the first flop's capture window; READY rises N_RDY edges later.
+//
+// The default parameter values are placeholders; the product values come
+// from the analog worst case and may be passed at compile time
+// (iverilog -P kavs_seq.N_PRE=... -P kavs_seq.N_RDY=...).
+
+`timescale 1ns/1ps
+
+module kavs_seq #(
+    parameter integer N_PRE = 3,  // clock cycles of PRE after synchronised EN
+    parameter integer N_RDY = 6   // clock cycles from PRE's fall to READY
+) (
+    input  wire clk,    // bench clock, 2 MHz
+    input  wire rst_n,  // asynchronous, active low
+    input  wire en,     // macro enable, asynchronous to clk
+    output wire pre,
+    output wire ready
+);
+
+    // The count stops at N_PRE + N_RDY, where READY is set.
+    localparam integer N_END = N_PRE + N_RDY;
+    localparam integer W     = $clog2(N_END + 1);
+
+    localparam [W-1:0] PRE_LAST = W'(N_PRE - 1); // count before the edge that ends PRE
+    localparam [W-1:0] RDY_LAST = W'(N_END - 1); // count before the edge that sets READY
+
+    // One asynchronous clear for every flop: EN low or reset.
+    wire clr_n = rst_n & en;
+
+    // Two-flop synchroniser of EN; EN low clears it at once.
+    reg en_m, en_s;
+    always @(posedge clk or negedge clr_n)
+        if (!clr_n) begin
+            en_m <= 1'b0;
+            en_s <= 1'b0;
+        end else begin
+            en_m <= en;
+            en_s <= en_m;
+        end
+
+    // Cycle counter and the two sticky flags.  cnt counts clock edges with
+    // en_s high, so it reads k on the k-th edge after en_s rose.
+    reg [W-1:0] cnt;
+    reg         pre_done, rdy;
+    always @(posedge clk or negedge clr_n)
+        if (!clr_n) begin
+            cnt      <= {W{1'b0}};
+            pre_done <= 1'b0;
+            rdy      <= 1'b0;
+        end else if (en_s && !rdy) begin
+            cnt <= cnt + 1'b1;
+            if (cnt == PRE_LAST) pre_done <= 1'b1;
+            if (cnt == RDY_LAST) rdy      <= 1'b1;
+        end
+
+    // PRE: one AND of clr_n and a flop output.  pre_done is 0 whenever clr_n
+    // rises (it was cleared while clr_n was low), so the rise is clean; it
+    // falls on a clock edge as pre_done sets; when clr_n falls, it reaches
+    // the AND directly, while the clear must first go through the flop.
+    assign pre   = clr_n & ~pre_done;
+    assign ready = rdy;
+
+    // Elaboration check: both counts must be at least one cycle.
+    generate
+        if (N_PRE < 1 || N_RDY < 1) begin : g_bad_param
+            initial begin
+                $display("kavs_seq: N_PRE and N_RDY must be >= 1 (N_PRE=%0d N_RDY=%0d)",
+                         N_PRE, N_RDY);
+                $finish;
+            end
+        end
+    endgenerate
+
+endmodule

@@ -1,0 +1,305 @@
+"""Generates the synthetic inputs in this folder; generated files are committed with it.
+
+Run from anywhere: python3 tests/cases/make_cases.py
+Every output is deterministic: fixed parameters, a fixed random seed, and the
+Date line of ngspice's raw files replaced by a fixed one.
+
+Raw files here end in .ngraw, not .raw, which the project's .gitignore drops
+as simulator output; the tests copy a case to the name a bench expects.
+
+Outputs:
+  ngspice_bin.ngraw, ngspice_ascii.ngraw  one RC deck run by ngspice, three
+      plots appended (transient, AC, DC), binary and ASCII
+  bad_*.ngraw      damaged copies of those two, each of which must be refused
+  twopole.ngraw    AC plot: frequency, h_ol, h_buf, two-pole gains
+  twopole.json     their exact UGB and phase margin
+  ac_missing.ngraw the AC plot without h_buf
+  ac_twice.ngraw   the AC plot written twice (a stale appended plot)
+  settle_exp.ngraw ASCII transient: v = 1 - exp(-(t - t0)/tau) from t0
+  settle_exp.json  t0, tau and the exact settling time into 1e-3
+  worst_cases.json labelled values with a tie for the worst
+  offset_draws.txt 50 draws from N(0.3 mV, 2 mV), in volts, seed 2
+  wake.ngraw, wake.txt, wake.json   a synthetic wake bench and its answers
+  bias.ngraw, bias.txt, bias.json   a synthetic bias bench and its answers
+"""
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+DATE = "Date: Thu Jan  1 00:00:00  1970"
+TITLE = "kavsleepamp synthetic test case"
+
+
+def write_raw(path, plots, binary=True):
+    """Write plots in ngspice's raw layout. Each plot: (plotname, flags,
+    [(name, type, array), ...]); the first vector is the scale."""
+    with open(path, "wb") as fh:
+        for plotname, flags, vecs in plots:
+            n = len(vecs[0][2])
+            head = ["Title: " + TITLE, DATE, "Plotname: " + plotname,
+                    "Flags: " + flags, "No. Variables: %d" % len(vecs),
+                    "No. Points: %d" % n, "Variables:"]
+            head += ["\t%d\t%s\t%s" % (k, name, typ) for k, (name, typ, _) in enumerate(vecs)]
+            head.append("Binary:" if binary else "Values:")
+            fh.write(("\n".join(head) + "\n").encode())
+            cplx = flags == "complex"
+            arr = np.array([np.asarray(v, dtype=complex if cplx else float)
+                            for _, _, v in vecs]).T          # points x vectors
+            if binary:
+                if cplx:
+                    arr = np.stack([arr.real, arr.imag], axis=-1)
+                fh.write(np.ascontiguousarray(arr, dtype="<f8").tobytes())
+            else:
+                fmt = (lambda z: "%.15e,%.15e" % (z.real, z.imag)) if cplx else \
+                      (lambda x: "%.15e" % x)
+                lines = []
+                for p, row in enumerate(arr):
+                    lines.append(" %d\t%s" % (p, fmt(row[0])))
+                    lines += ["\t" + fmt(x) for x in row[1:]]
+                    lines.append("")
+                fh.write(("\n".join(lines) + "\n").encode())
+
+
+def save_json(name, obj):
+    with open(os.path.join(HERE, name), "w") as fh:
+        json.dump(obj, fh, indent=1, sort_keys=True)
+        fh.write("\n")
+
+
+# ---- ngspice's own raw files, and damaged copies ----
+
+RC_DECK = """* kavsleepamp test case: RC low-pass, R = 1k, C = 1n
+V1 in 0 dc 0 ac 1 pulse(0 1 1u 1n 1n 10u 20u)
+R1 in out 1k
+C1 out 0 1n
+.control
+set filetype={kind}
+set appendwrite
+tran 0.5u 5u
+write {out} v(out) v(in)
+ac dec 5 1k 10meg
+write {out} v(out) i(v1)
+dc v1 0 1 0.25
+write {out} v(out) i(v1)
+.endc
+.end
+"""
+
+
+def ngspice_cases():
+    made = {}
+    with tempfile.TemporaryDirectory() as tmp:
+        for kind in ("binary", "ascii"):
+            out = os.path.join(tmp, "rc_%s.raw" % kind)    # appendwrite: a fresh file each
+            deck = os.path.join(tmp, "rc_%s.sp" % kind)
+            with open(deck, "w") as fh:
+                fh.write(RC_DECK.format(kind=kind, out=out))
+            subprocess.run(["ngspice", "-b", deck], check=True, cwd=tmp,
+                           stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+            with open(out, "rb") as fh:
+                data = re.sub(rb"(?m)^Date: .*$", DATE.encode(), fh.read())
+            name = "ngspice_%s.ngraw" % ("bin" if kind == "binary" else "ascii")
+            with open(os.path.join(HERE, name), "wb") as fh:
+                fh.write(data)
+            made[kind] = data
+
+    def bad(name, data):
+        with open(os.path.join(HERE, "bad_" + name + ".ngraw"), "wb") as fh:
+            fh.write(data)
+
+    b = made["binary"]
+    last = b.rfind(b"Binary:\n") + len(b"Binary:\n")
+    bad("bin_cut_data", b[:last + (len(b) - last) // 2])         # half the last plot's data
+    bad("bin_cut_byte", b[:-1])                                   # one byte short
+    bad("bin_cut_record", b[:-8])                                 # last record partial
+    second = b.find(b"Title:", 1)
+    bad("bin_cut_header", b[:b.find(b"No. Points", second)])      # inside plot 2's header
+    bad("bin_trailing", b + b"\x00garbage")                       # bytes after the data
+    bad("bin_more_points", b.replace(b"No. Points: 5\n", b"No. Points: 6\n"))  # DC plot
+    bad("bin_no_flags", b.replace(b"Flags: complex\n", b"", 1))
+
+    a = made["ascii"]
+    bad("ascii_cut_point", a[:a.rfind(b"\n 4\t")] + b"\n")        # DC's last point gone
+    bad("ascii_cut_record", a[:a.rfind(b"\n\t")] + b"\n")         # last point lacks a value
+    bad("ascii_cut_number", a.rstrip(b"\n")[:-4])                 # last number cut short
+    second = a.find(b"Title:", 1)
+    bad("ascii_cut_plot", a[:a.rfind(b"\n", 0, second - 300) + 1] + a[second:])  # plot 1 short
+    bad("ascii_no_points", a.replace(b"No. Points: 5\n", b"", 1))
+    k = a.rfind(b"\n\t") + 2
+    bad("ascii_nonnumeric", a[:k] + b"abc" + a[a.find(b"\n", k):])
+    bad("ascii_nan", a[:k] + b"nan" + a[a.find(b"\n", k):])
+    bad("empty", b"")
+
+
+# ---- two-pole gains: exact UGB and PM in closed form ----
+
+def two_pole(f, a0, f1, f2):
+    s = 1j * f
+    return a0 / ((1 + s / f1) * (1 + s / f2))
+
+
+def two_pole_exact(a0, f1, f2):
+    """|H| = 1 at x = f^2 solving x^2/(f1 f2)^2 + x (1/f1^2 + 1/f2^2) + 1 - a0^2 = 0;
+    PM = 180 - atan(f/f1) - atan(f/f2)."""
+    qa, qb, qc = 1 / (f1 * f2) ** 2, 1 / f1 ** 2 + 1 / f2 ** 2, 1 - a0 ** 2
+    u = np.sqrt((-qb + np.sqrt(qb * qb - 4 * qa * qc)) / (2 * qa))
+    pm = 180 - np.degrees(np.arctan(u / f1) + np.arctan(u / f2))
+    return float(u), float(pm)
+
+
+def twopole_cases():
+    f = np.logspace(0, 9, 9 * 20 + 1)                 # 1 Hz .. 1 GHz, 20 points a decade
+    ol, buf = (1e4, 100.0, 2e6), (3e3, 300.0, 1.5e6)
+    vecs = [("frequency", "frequency", f), ("h_ol", "voltage", two_pole(f, *ol)),
+            ("h_buf", "voltage", two_pole(f, *buf))]
+    write_raw(os.path.join(HERE, "twopole.ngraw"), [("AC Analysis", "complex", vecs)])
+    write_raw(os.path.join(HERE, "ac_missing.ngraw"), [("AC Analysis", "complex", vecs[:2])])
+    write_raw(os.path.join(HERE, "ac_twice.ngraw"), [("AC Analysis", "complex", vecs)] * 2)
+    u_ol, pm_ol = two_pole_exact(*ol)
+    u_b, pm_b = two_pole_exact(*buf)
+    save_json("twopole.json", {"h_ol": {"a0": ol[0], "f1": ol[1], "f2": ol[2],
+                                        "ugb_hz": u_ol, "pm_deg": pm_ol,
+                                        "gain_db": 20 * np.log10(abs(two_pole(1.0, *ol)))},
+                               "h_buf": {"a0": buf[0], "f1": buf[1], "f2": buf[2],
+                                         "ugb_hz": u_b, "pm_deg": pm_b}})
+
+
+# ---- exponential settling ----
+
+def settle_case():
+    t0, tau = 2e-6, 1e-6
+    t = np.arange(0, 1501) * 10e-9                     # 0 .. 15 us, 10 ns steps
+    v = np.where(t > t0, 1 - np.exp(-(t - t0) / tau), 0.0)
+    write_raw(os.path.join(HERE, "settle_exp.ngraw"),
+              [("Transient Analysis", "real", [("time", "time", t), ("v(out)", "voltage", v)])],
+              binary=False)
+    save_json("settle_exp.json", {"t0": t0, "tau": tau, "final": 1.0, "band": 1e-3,
+                                  "t_settle": tau * np.log(1000)})
+
+
+# ---- worst-case picks and offset draws ----
+
+def worst_offset_cases():
+    save_json("worst_cases.json", {
+        "max": [["ss_1p08V_85C", 4.1], ["tt_1p20V_27C", 3.2], ["ff_1p32V_m40C", 4.1],
+                ["ss_1p08V_m40C", 3.9], ["ff_1p32V_85C", -1.0]],
+        "max_answer": ["ff_1p32V_m40C", 4.1],            # tie at 4.1: first label as text
+        "min_answer": ["ff_1p32V_85C", -1.0]})
+    # Seed 2 is the first seed counting from 1 whose 50 draws have a sample sigma
+    # inside the test's 2.0 +- 0.25 mV (1.98 mV; seed 1 gives 1.78 mV). The window
+    # is about +-1.2 standard errors of a 50-sample sigma, so not every seed fits.
+    x = np.random.default_rng(2).normal(0.3e-3, 2e-3, 50)
+    with open(os.path.join(HERE, "offset_draws.txt"), "w") as fh:
+        fh.write("# 50 signed offset draws in V, N(0.3 mV, 2 mV), numpy default_rng(2)\n")
+        fh.write("".join("%.17g\n" % v for v in x))
+
+
+# ---- a synthetic wake bench ----
+
+def wake_case():
+    t_en, vdd, t = 0.5e-6, 1.2, np.arange(0, 501) * 20e-9          # 0 .. 10 us
+    dt = t - t_en
+    after = dt > 0
+    tau = [0.50e-6, 0.60e-6, 0.70e-6, 0.55e-6]     # out settling time constants
+    tr = [4.20e-6, 4.50e-6, 4.80e-6, 4.40e-6]      # READY at t_en + tr (grid points)
+    tp = [0.30e-6, 0.36e-6, 0.40e-6, 0.24e-6]      # PRE falls at t_en + tp (grid points)
+    pa = [5e-3, 8e-3, 3e-3, 6e-3]                  # fold bumps after PRE
+    pb = [4e-3, 9e-3, 2e-3, 7e-3]
+    vecs = [("time", "time", t), ("en", "voltage", np.where(after | (dt == 0), vdd, 0.0))]
+    expect = {"t_wake": [], "t_ready": [], "ready_err": [], "ready_margin": [],
+              "fold_peak": [], "t_pre": []}
+    for k in range(4):
+        out = np.where(after, 0.3 - 0.3 * np.exp(-dt / tau[k]), 0.0)
+        # 40 ns edges centred on grid points, so vdd/2 is crossed exactly there.
+        ready = vdd * np.clip((dt - tr[k]) / 40e-9 + 0.5, 0, 1)
+        pre = vdd * np.clip(0.5 - (dt - tp[k]) / 40e-9, 0, 1)
+        # A 50 mV spike before PRE falls must not count; peaks 0.5 us after it must.
+        spike = 50e-3 * np.exp(-((dt - 0.1e-6) / 30e-9) ** 2)
+        fa = 0.5 + spike + pa[k] * np.exp(-((dt - tp[k] - 0.5e-6) / 0.2e-6) ** 2)
+        fb = 0.7 + pb[k] * np.exp(-((dt - tp[k] - 0.6e-6) / 0.2e-6) ** 2)
+        vecs += [("out%d" % (k + 1), "voltage", out), ("ready%d" % (k + 1), "voltage", ready),
+                 ("pre%d" % (k + 1), "voltage", pre), ("fa%d" % (k + 1), "voltage", fa),
+                 ("fb%d" % (k + 1), "voltage", fb)]
+        # Settled: the exact mean of out over the last 1 us, a little below 0.3 V;
+        # out rises through settled - 1 mV at t_wake after EN.
+        t1, t2 = t[-1] - 1e-6 - t_en, t[-1] - t_en
+        settled = 0.3 - 0.3 * tau[k] * (np.exp(-t1 / tau[k]) - np.exp(-t2 / tau[k])) / 1e-6
+        t_wake = tau[k] * np.log(0.3 / (0.3 - settled + 1e-3))
+        expect["t_wake"].append(t_wake)
+        expect["t_ready"].append(tr[k])
+        expect["ready_err"].append(abs(0.3 - 0.3 * np.exp(-tr[k] / tau[k]) - settled))
+        expect["ready_margin"].append(tr[k] - t_wake)
+        expect["fold_peak"].append(max(pa[k], pb[k]))
+        expect["t_pre"].append(tp[k])
+    write_raw(os.path.join(HERE, "wake.ngraw"), [("Transient Analysis", "real", vecs)])
+    with open(os.path.join(HERE, "wake.txt"), "w") as fh:
+        fh.write("t_en = %.6e\nvdd = %.6g\n" % (t_en, vdd))
+    e = expect
+    save_json("wake.json", {
+        "cases": e,
+        "printed": {"t_wake_us": max(e["t_wake"]) * 1e6, "t_ready_us": max(e["t_ready"]) * 1e6,
+                    "ready_err_mv": max(e["ready_err"]) * 1e3,
+                    "ready_margin_us": min(e["ready_margin"]) * 1e6,
+                    "fold_peak_mv": max(e["fold_peak"]) * 1e3,
+                    "t_pre_us": max(e["t_pre"]) * 1e6,
+                    "wake_case": int(np.argmax(e["t_wake"])) + 1}})
+
+
+# ---- a synthetic bias bench ----
+
+def bias_case():
+    t_en, vdd, t = 1e-6, 1.2, np.arange(0, 1001) * 20e-9          # 0 .. 20 us
+    dt = t - t_en
+    after = dt > 0
+    lines = {"vbn": (0.45, 0.5e-6), "vbnc": (0.70, 0.8e-6), "vbp": (0.75, 1.2e-6),
+             "vbpc": (0.50, 0.6e-6)}                              # final, time constant
+    vecs = [("time", "time", t), ("en", "voltage", np.where(after | (dt == 0), vdd, 0.0))]
+    for name, (fin, tau) in lines.items():
+        vecs.append((name, "voltage", np.where(after, fin * (1 - np.exp(-dt / tau)), 0.0)))
+    bump = lambda tc, w: np.exp(-((t - tc) / w) ** 2)
+    vecs += [("vx", "voltage", np.where(after, 0.30 * (1 - np.exp(-dt / 0.4e-6)), 0.0)),
+             ("vxp", "voltage", np.where(after, 0.35 * (1 - np.exp(-dt / 0.4e-6)), 0.0)),
+             # ibias node: 0.6 V final with a 0.65 V peak at 2 us (a grid point)
+             ("ibias", "voltage", np.where(after, 0.6 * (1 - np.exp(-dt / 0.05e-6)), 0.0)
+              + 0.05 * bump(2e-6, 0.1e-6) * after),
+             # supply current: a 100 uA spike before EN must not count, 30 uA after it
+             ("idd", "current", 12e-6 * after + 100e-6 * bump(0.5e-6, 40e-9)
+              + 18e-6 * bump(1.5e-6, 60e-9))]
+    v = np.round(np.arange(0, 161) * 5e-3, 9)                     # 0 .. 0.8 V, 5 mV
+    ir = 1e-6 * (1 + 0.2 * v) * (1 - np.exp(-v / 0.040))
+    irp = 1.5e-6 * (1 + 0.3 * v) * (1 - np.exp(-v / 0.045))
+    plots = [("Transient Analysis", "real", vecs),
+             ("DC transfer characteristic", "real",
+              [("v(v-sweep)", "voltage", v), ("ir", "current", ir)]),
+             ("DC transfer characteristic", "real",
+              [("v(v-sweep)", "voltage", v), ("irp", "current", irp)])]
+    write_raw(os.path.join(HERE, "bias.ngraw"), plots)
+    write_raw(os.path.join(HERE, "bias_n_only.ngraw"), plots[:2])
+    with open(os.path.join(HERE, "bias.txt"), "w") as fh:
+        fh.write("t_en = %.6e\nvdd = %.6g\n" % (t_en, vdd))
+    # Knee: with the line ~ I0 (1 + lambda v) in the fit window, i / line =
+    # 1 - exp(-v/a) = 0.98 at v = a ln 50.
+    kn, kp = 0.040 * np.log(50), 0.045 * np.log(50)
+    save_json("bias.json", {"printed": {
+        "t_bias_us": max(tau for _, tau in lines.values()) * np.log(100) * 1e6,
+        "vibias_max_v": 0.65, "idd_peak_ua": 30.0,
+        "knee_mv": kn * 1e3, "vx_mv": 300.0, "margin_min_mv": 300.0 - kn * 1e3,
+        "knee_p_mv": kp * 1e3, "vxp_mv": 350.0, "margin_p_mv": 350.0 - kp * 1e3}})
+
+
+if __name__ == "__main__":
+    if shutil.which("ngspice") is None:
+        raise SystemExit("make_cases: ngspice is not on PATH")
+    ngspice_cases()
+    twopole_cases()
+    settle_case()
+    worst_offset_cases()
+    wake_case()
+    bias_case()

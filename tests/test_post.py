@@ -1,0 +1,117 @@
+"""kavs.post run as the benches run it, on synthetic bench output."""
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def run(bench, d):
+    r = subprocess.run([sys.executable, "-m", "kavs.post", bench, str(d)], cwd=ROOT,
+                       capture_output=True, text=True, timeout=60)
+    return r.returncode, r.stdout, r.stderr
+
+
+def figures(text):
+    out = {}
+    for line in text.splitlines():
+        name, eq, value = line.partition(" = ")
+        assert eq, "unparsed line %r" % line
+        out[name] = float(value)
+    return out
+
+
+def lay(tmp_path, files):
+    """Copy case files to the names the bench writes."""
+    for src, dst in files.items():
+        shutil.copy(os.path.join(CASES, src), tmp_path / dst)
+    return tmp_path
+
+
+def expected(name):
+    with open(os.path.join(CASES, name)) as fh:
+        return json.load(fh)
+
+
+def test_ac(tmp_path):
+    rc, out, err = run("ac", lay(tmp_path, {"twopole.ngraw": "ac.raw"}))
+    assert rc == 0, err
+    got = figures(out)
+    assert list(got) == ["gain_db", "ugb_hz", "pm_deg", "ugb_buf_hz", "pm_buf_deg"]
+    e = expected("twopole.json")
+    assert got["gain_db"] == pytest.approx(e["h_ol"]["gain_db"], abs=1e-3)
+    assert got["ugb_hz"] == pytest.approx(e["h_ol"]["ugb_hz"], rel=0.005)
+    assert got["pm_deg"] == pytest.approx(e["h_ol"]["pm_deg"], abs=0.2)
+    assert got["ugb_buf_hz"] == pytest.approx(e["h_buf"]["ugb_hz"], rel=0.005)
+    assert got["pm_buf_deg"] == pytest.approx(e["h_buf"]["pm_deg"], abs=0.2)
+
+
+@pytest.mark.parametrize("case,message", [
+    ("ac_missing.ngraw", "'h_buf'"),                # a vector the contract names
+    ("ac_twice.ngraw", "2 plots"),                  # a stale appended plot
+    ("bad_bin_cut_byte.ngraw", "truncated"),
+])
+def test_ac_refuses(tmp_path, case, message):
+    rc, out, err = run("ac", lay(tmp_path, {case: "ac.raw"}))
+    assert rc != 0 and out == "" and message in err
+
+
+def test_ac_no_file(tmp_path):
+    rc, out, err = run("ac", tmp_path)
+    assert rc != 0 and out == "" and "ac.raw" in err
+
+
+def test_wake(tmp_path):
+    rc, out, err = run("wake", lay(tmp_path, {"wake.ngraw": "wake.raw", "wake.txt": "wake.txt"}))
+    assert rc == 0, err
+    got = figures(out)
+    e = expected("wake.json")["printed"]
+    assert list(got) == ["t_wake_us", "t_ready_us", "ready_err_mv", "ready_margin_us",
+                         "fold_peak_mv", "t_pre_us", "wake_case"]
+    assert got["wake_case"] == e["wake_case"]
+    for k in ("t_wake_us", "t_ready_us", "ready_margin_us", "t_pre_us"):
+        assert got[k] == pytest.approx(e[k], abs=2e-3), k          # 2 ns
+    assert got["ready_err_mv"] == pytest.approx(e["ready_err_mv"], rel=2e-3)
+    assert got["fold_peak_mv"] == pytest.approx(e["fold_peak_mv"], abs=1e-3)
+
+
+def test_wake_needs_params(tmp_path):
+    lay(tmp_path, {"wake.ngraw": "wake.raw"})
+    (tmp_path / "wake.txt").write_text("t_en = 5e-7\nvdd 1.2\n")
+    rc, out, err = run("wake", tmp_path)
+    assert rc != 0 and out == "" and "vdd 1.2" in err
+
+
+def test_bias(tmp_path):
+    rc, out, err = run("bias", lay(tmp_path, {"bias.ngraw": "bias.raw", "bias.txt": "bias.txt"}))
+    assert rc == 0, err
+    got = figures(out)
+    e = expected("bias.json")["printed"]
+    assert list(got) == ["t_bias_us", "vibias_max_v", "idd_peak_ua", "knee_mv", "vx_mv",
+                         "margin_min_mv", "knee_p_mv", "vxp_mv", "margin_p_mv"]
+    assert got["t_bias_us"] == pytest.approx(e["t_bias_us"], abs=2e-3)
+    assert got["vibias_max_v"] == pytest.approx(e["vibias_max_v"], abs=1e-6)
+    assert got["idd_peak_ua"] == pytest.approx(e["idd_peak_ua"], abs=1e-3)
+    for k in ("knee_mv", "margin_min_mv", "knee_p_mv", "margin_p_mv"):
+        assert got[k] == pytest.approx(e[k], abs=1.0), k
+    assert got["vx_mv"] == pytest.approx(e["vx_mv"], abs=1e-3)
+    assert got["vxp_mv"] == pytest.approx(e["vxp_mv"], abs=1e-3)
+
+
+def test_bias_without_pmos_replica(tmp_path):
+    rc, out, err = run("bias", lay(tmp_path, {"bias_n_only.ngraw": "bias.raw",
+                                              "bias.txt": "bias.txt"}))
+    assert rc == 0, err
+    assert list(figures(out)) == ["t_bias_us", "vibias_max_v", "idd_peak_ua", "knee_mv",
+                                  "vx_mv", "margin_min_mv"]
+
+
+def test_unknown_bench(tmp_path):
+    rc, out, err = run("noise", tmp_path)
+    assert rc == 2 and out == "" and "usage" in err
