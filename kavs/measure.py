@@ -267,3 +267,42 @@ def knee(vds, i, fit_lo, fit_hi, frac=0.98):
         raise MeasureError("knee %.4g V lies at or above the fit window's low end "
                            "%.4g V" % (vk, fit_lo))
     return vk
+
+
+def knee_gds(vds, i, v_sat=0.5, ratio=2.0):
+    """Knee of a drain current swept in VDS, by its output conductance.
+
+    gds = di/dVDS (central differences).  The knee is the lowest VDS above
+    which gds stays at or below `ratio` x gds(v_sat), interpolated linearly
+    between samples: where the lower device of a cascode has come within a
+    factor `ratio` of its saturated output resistance.  Used in place of
+    knee() for the bias bench: a weak-inversion sg13_lv device's saturated
+    current keeps bending up with VDS (DIBL), so a line fitted at 0.4..0.6 V
+    put the 2% point at about 0.19 V whatever the temperature.
+    Raises if gds(v_sat) is not positive, v_sat is outside the sweep, gds is
+    already within the bound at the lowest VDS swept, or never gets there.
+    """
+    x, y = _real(vds, "vds"), _real(i, "current")
+    if x.size == y.size and x.size > 1 and x[-1] < x[0]:
+        x, y = x[::-1], y[::-1]      # a sweep run downward
+    x, y = _pair(x, y, "vds", "current")
+    if x.size < 5:
+        raise MeasureError("sweep of %d samples is too short" % x.size)
+    if not x[0] < v_sat <= x[-1]:
+        raise MeasureError("v_sat %.4g V lies outside the sweep %.4g..%.4g V"
+                           % (v_sat, x[0], x[-1]))
+    g = np.gradient(y, x)
+    gs = float(np.interp(v_sat, x, g))
+    if not gs > 0:
+        raise MeasureError("gds at %.4g V is not positive (%.4g S)" % (v_sat, gs))
+    d = g - ratio * gs
+    upto = x <= v_sat
+    high = np.nonzero((d > 0) & upto)[0]
+    if high.size == 0:
+        raise MeasureError("gds is within %.3g x its saturated value from the lowest "
+                           "VDS swept (%.4g V): knee below the sweep" % (ratio, x[0]))
+    j = int(high[-1])
+    if j + 1 >= x.size or not upto[j + 1]:
+        raise MeasureError("gds never comes within %.3g x its value at %.4g V"
+                           % (ratio, v_sat))
+    return float(x[j] + (0.0 - d[j]) * (x[j + 1] - x[j]) / (d[j + 1] - d[j]))

@@ -15,6 +15,8 @@ ac    DIR/ac.raw, exactly one AC plot: frequency (scale), h_ol (open-loop
 
 wake  DIR/wake.raw, exactly one transient plot: time, en, and for k = 1..4
       out{k}, ready{k}, pre{k}, fa{k}, fb{k}. DIR/wake.txt: t_en, vdd.
+      Or, where each case has its own EN edge: en{k} in place of en, and
+      t_en1 .. t_en4 in place of t_en; each case is then timed from its own.
       Per case, with settled values the time average over the run's last 1 us:
       t_wake = settling of out{k} into +-1 mV of its settled value, from t_en;
       t_ready = first rise of ready{k} through vdd/2 after t_en, from t_en;
@@ -36,7 +38,7 @@ bias  DIR/bias.raw: exactly one transient plot (time, en, vbn, vbnc, vbp,
       Prints t_bias_us (last time after t_en that any of vbn, vbnc, vbp, vbpc
       is outside 1% of its final value, from t_en), vibias_max_v (max of ibias
       for t >= t_en), idd_peak_ua (max of idd for t >= t_en), knee_mv (knee of
-      ir, line fitted over 0.4..0.6 V), vx_mv (final vx), margin_min_mv
+      ir: the lowest VDS above which gds <= 2 x gds at 0.5 V), vx_mv (final vx), margin_min_mv
       (vx_mv - knee_mv); with irp also knee_p_mv, vxp_mv (final vxp),
       margin_p_mv (vxp_mv - knee_p_mv).
 """
@@ -48,14 +50,14 @@ import sys
 
 import numpy as np
 
-from .measure import (MeasureError, cross_time, dc_gain_db, knee, max_after,
+from .measure import (MeasureError, cross_time, dc_gain_db, knee_gds, max_after,
                       settling_time, time_mean, ugb_pm, value_at, worst)
 from .raw import RawError, read_raw
 
 SETTLE_WINDOW = 1e-6      # s: the run's last 1 us gives the settled values
 WAKE_BAND = 1e-3          # V: the wake specification's 1 mV
 BIAS_BAND = 0.01          # of each bias line's final value
-KNEE_FIT = (0.4, 0.6)     # V: replica's saturated region for the line fit
+KNEE_GDS = (0.5, 2.0)     # knee: gds within 2x its value at VDS = 0.5 V
 NCASES = 4
 
 
@@ -140,21 +142,32 @@ def bench_wake(d):
     path = os.path.join(d, "wake.raw")
     p = _only(_plots(path), path, "transient")
     t = _tran(p, path)
-    prm = read_params(os.path.join(d, "wake.txt"), ("t_en", "vdd"))
-    t_en, vdd = prm["t_en"], prm["vdd"]
+    prm = read_params(os.path.join(d, "wake.txt"), ("vdd",))
+    vdd = prm["vdd"]
     if not vdd > 0:
         raise PostError("wake.txt: vdd = %g" % vdd)
-    p.get("en")
+    per_case = ["t_en%d" % k for k in range(1, NCASES + 1)]
+    if all(k in prm for k in per_case):
+        # each case woken by its own EN edge (one sequencer, two episodes)
+        t_ens = {k: prm["t_en%d" % k] for k in range(1, NCASES + 1)}
+        for k in t_ens:
+            p.get("en%d" % k)     # in the contract; the edge times come from wake.txt
+    elif "t_en" in prm and not any(k in prm for k in per_case):
+        t_ens = {k: prm["t_en"] for k in range(1, NCASES + 1)}
+        p.get("en")           # in the contract; the edge time itself comes from wake.txt
+    else:
+        raise PostError("wake.txt: give t_en, or all of %s" % ", ".join(per_case))
     t_end = t[-1]
     w0 = t_end - SETTLE_WINDOW
-    if w0 < t_en:
-        raise PostError("run ends %.3g s after t_en, shorter than the settling window"
-                        % (t_end - t_en))
+    if w0 < max(t_ens.values()):
+        raise PostError("run ends %.3g s after the last EN edge, shorter than the settling window"
+                        % (t_end - max(t_ens.values())))
     rows = {k: {} for k in ("t_wake", "t_ready", "ready_err", "ready_margin",
                             "fold_peak", "t_pre")}
     for k in range(1, NCASES + 1):
         out, ready, pre = p.get("out%d" % k), p.get("ready%d" % k), p.get("pre%d" % k)
         fa, fb = p.get("fa%d" % k), p.get("fb%d" % k)
+        t_en = t_ens[k]
         try:
             settled = time_mean(t, out, w0, t_end)
             t_wake = settling_time(t, out, settled, WAKE_BAND, t_en)
@@ -203,7 +216,7 @@ def bench_bias(d):
     t = _tran(p, path)
     prm = read_params(os.path.join(d, "bias.txt"), ("t_en", "vdd"))
     t_en = prm["t_en"]
-    p.get("en")
+    p.get("en")           # in the contract; the edge time itself comes from bias.txt
     nmos = _replica(plots, "ir", path)
     if nmos is None:
         raise PostError("%s: no DC plot holds the replica current 'ir'" % path)
@@ -226,7 +239,7 @@ def bench_bias(d):
                                                    t_en))
             except MeasureError as e:
                 raise MeasureError("%s: %s" % (n, e)) from None
-        knee_n = knee(nmos[0], nmos[1], *KNEE_FIT)
+        knee_n = knee_gds(nmos[0], nmos[1], *KNEE_GDS)
         out = [("t_bias_us", t_bias * 1e6),
                ("vibias_max_v", max_after(t, ibias, t_en)),
                ("idd_peak_ua", max_after(t, idd, t_en) * 1e6),
@@ -234,7 +247,7 @@ def bench_bias(d):
                ("vx_mv", float(vx[-1]) * 1e3),
                ("margin_min_mv", (float(vx[-1]) - knee_n) * 1e3)]
         if pmos is not None:
-            knee_p = knee(pmos[0], pmos[1], *KNEE_FIT)
+            knee_p = knee_gds(pmos[0], pmos[1], *KNEE_GDS)
             out += [("knee_p_mv", knee_p * 1e3),
                     ("vxp_mv", float(vxp[-1]) * 1e3),
                     ("margin_p_mv", (float(vxp[-1]) - knee_p) * 1e3)]

@@ -58,14 +58,16 @@ class Plot:
         """The stored name matching `name`, or None.
 
         Case-insensitive. An exact match wins; otherwise a bare node name
-        'out' finds 'v(out)', 'v(out)' finds 'out', and 'i(vdd)' finds
-        ngspice's older 'vdd#branch'.
+        'out' finds 'v(out)', then 'i(out)' (ngspice writes a vector made by
+        'let' from a current as i(name)), 'v(out)' finds 'out', and 'i(vdd)'
+        finds ngspice's older 'vdd#branch'.
         """
         key = name.strip().lower()
         tries = [key]
         m = re.fullmatch(r"([vi])\((.+)\)", key)
         if m is None:
             tries.append("v(%s)" % key)
+            tries.append("i(%s)" % key)
         elif m.group(1) == "v":
             tries.append(m.group(2))
         else:

@@ -11,15 +11,18 @@
 // as the first): PRE falls on edge N_PRE+2, or N_PRE+3 when EN lands inside
 // the first flop's capture window; READY rises N_RDY edges later.
 //
-// The default parameter values are placeholders; the product values come
-// from the analog worst case and may be passed at compile time
+// The default parameter values are the product's (see the parameters); other
+// counts may be passed at compile time
 // (iverilog -P kavs_seq.N_PRE=... -P kavs_seq.N_RDY=...).
 
 `timescale 1ns/1ps
 
 module kavs_seq #(
-    parameter integer N_PRE = 3,  // clock cycles of PRE after synchronised EN
-    parameter integer N_RDY = 6   // clock cycles from PRE's fall to READY
+    // Product values, from the wake bench's worst case over the five corners:
+    // the bias is within 1% about 1.4 us after EN, inside the shortest PRE (sync + 1 cycle);
+    // OUT is within 1 mV at most 1.3 us after PRE falls, so READY waits 5 cycles (2.5 us).
+    parameter integer N_PRE = 1,  // clock cycles of PRE after synchronised EN
+    parameter integer N_RDY = 5   // clock cycles from PRE's fall to READY
 ) (
     input  wire clk,    // bench clock, 2 MHz
     input  wire rst_n,  // asynchronous, active low

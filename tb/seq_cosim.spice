@@ -2,31 +2,40 @@ kavs_seq in ngspice: the sequencer's RTL co-simulated with Icarus through XSPICE
 
 * Needs build/seq/kavs_seq.vvp (make seq).  The vvp is opened when the
 * transient starts, by a path relative to the current folder; the .control
-* section first changes to the project root (this deck's folder's parent),
-* so the deck runs from any folder.  ngspice 45 lowercases the strings of a
-* .model card, so that path must be lower case; the cd line keeps its case.
+* section first changes to the project root, so the deck runs from any
+* folder.  The root is this deck's folder's parent unless given on the
+* command line:  ngspice -D seq_root=/path/to/root -b tb/seq_cosim.spice
+* ngspice 45 lowercases the strings of a .model card, so the vvp path there
+* must be lower case; the root given to cd keeps its case.
 *
 * Prints "name = number" lines; a measurement that fails prints no number,
 * counts in cosim_failures and makes ngspice exit with status 1.
 
 .param vdd=1.2      $ analog supply: 1.08 / 1.2 / 1.32 V at the corners
 .param tclk=500n    $ 2 MHz bench clock
-.param n_pre=3      $ the counts the vvp was built with (SEQ_N_PRE, SEQ_N_RDY)
-.param n_rdy=6
+.param n_pre=1      $ the counts the vvp was built with (SEQ_N_PRE, SEQ_N_RDY):
+.param n_rdy=5      $ the checks and the EN timing below follow them
+* EN pulse 1: up at 2.01 us, 10 ns after a clock edge; down one cycle after
+* READY's latest time.  Pulse 2: up 2.5 cycles later (clock low phase), down
+* 1.5 cycles later, before PRE can fall.  Both falls are 10 ns after an edge.
+.param t_on1=2.01u
+.param t_off1={t_on1 + (n_pre + n_rdy + 3)*tclk}
+.param t_on2={t_off1 + 2.5*tclk}
+.param t_off2={t_on2 + 1.5*tclk}
+.param t_stop={t_off2 + 2*tclk}
 .csparam vdd={vdd}
 .csparam tclk={tclk}
 .csparam n_pre={n_pre}
 .csparam n_rdy={n_rdy}
+.csparam t_on2={t_on2}
+.csparam t_stop={t_stop}
 
 * ---- Analog stimulus ----
 * Clock rising edges at 0, 0.5 us, 1 us, ... (1 ns edges).
 vclk clk_a 0 PULSE(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
 vrst rst_a 0 {vdd}
-* EN pulse 1 rises at 2.01 us (clock high phase), falls at 9.01 us with READY
-* high; pulse 2 rises at 10.26 us (clock low phase), falls at 11.01 us while
-* PRE is still high.
-ven en_a 0 PWL(0 0 2.01u 0 2.011u {vdd} 9.01u {vdd} 9.011u 0
-+              10.26u 0 10.261u {vdd} 11.01u {vdd} 11.011u 0)
+ven en_a 0 PWL(0 0 {t_on1} 0 {t_on1+1n} {vdd} {t_off1} {vdd} {t_off1+1n} 0
++              {t_on2} 0 {t_on2+1n} {vdd} {t_off2} {vdd} {t_off2+1n} 0)
 
 * ---- Analog to digital ----
 * One threshold at mid-supply: in_low = in_high leaves no band where the
@@ -42,7 +51,7 @@ adut [clk rst_n en] [pre ready] seqmod
 adac [pre ready] [pre_d ready_d] dacb
 .model dacb dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
 + t_rise=1n t_fall=1n
-rpre pre_d pre_a 1k      $ 1k and 100 fF: 0.1 ns, a short wire and a gate
+rpre pre_d pre_a 1k      $ 1k and 100 fF: 0.1 ns, a light load next to the 1 ns edges
 cpre pre_a 0 100f
 rrdy ready_d ready_a 1k
 crdy ready_a 0 100f
@@ -50,9 +59,20 @@ crdy ready_a 0 100f
 .control
 set num_threads=1
 * The project root: the relative vvp path in seqmod resolves against it.
-cd $inputdir/..
+if $?seq_root
+  echo "seq_root given: $seq_root"
+else
+  set seq_root = "$inputdir/.."
+end
+cd $seq_root
+* ivlng 45 can hang, not fail, on a vvp it cannot open: check first.
+set vvp_ok = `test -f build/seq/kavs_seq.vvp && echo 1 || echo 0`
+if $vvp_ok = 0
+  echo "error: no build/seq/kavs_seq.vvp under $seq_root (make seq)"
+  quit 1
+end
 
-tran 1n 12u 0 1n
+tran 1n $&t_stop 0 1n
 
 let vh = vdd/2
 let nfail = 0
@@ -63,7 +83,7 @@ meas tran t_ready    TRIG v(en_a) VAL=$&vh RISE=1 TARG v(ready_a) VAL=$&vh RISE=
 meas tran t_clr_rdy  TRIG v(en_a) VAL=$&vh FALL=1 TARG v(ready_a) VAL=$&vh FALL=1
 meas tran t_clr_pre  TRIG v(en_a) VAL=$&vh FALL=2 TARG v(pre_a) VAL=$&vh FALL=2
 * READY must stay low through pulse 2 (EN drops before the count ends).
-meas tran rdy_max2 MAX v(ready_a) FROM=10u TO=12u
+meas tran rdy_max2 MAX v(ready_a) FROM=$&t_on2 TO=$&t_stop
 
 * A vector that a failed meas did not make has no length: the test is false.
 if length(t_pre_rise) > 0

@@ -284,9 +284,16 @@ def bias_case():
     write_raw(os.path.join(HERE, "bias_n_only.ngraw"), plots[:2])
     with open(os.path.join(HERE, "bias.txt"), "w") as fh:
         fh.write("t_en = %.6e\nvdd = %.6g\n" % (t_en, vdd))
-    # Knee: with the line ~ I0 (1 + lambda v) in the fit window, i / line =
-    # 1 - exp(-v/a) = 0.98 at v = a ln 50.
-    kn, kp = 0.040 * np.log(50), 0.045 * np.log(50)
+    # Knee (kavs.measure.knee_gds): the VDS where gds = 2 x gds(0.5 V), with
+    # i = I0 (1 + lam v)(1 - exp(-v/a)) and its exact derivative, by bisection.
+    def gds_knee(lam, a):
+        g = lambda x: lam * (1 - np.exp(-x / a)) + (1 + lam * x) * np.exp(-x / a) / a
+        target, lo, hi = 2 * g(0.5), 1e-4, 0.5
+        for _ in range(200):
+            mid = 0.5 * (lo + hi)
+            lo, hi = (mid, hi) if g(mid) > target else (lo, mid)
+        return 0.5 * (lo + hi)
+    kn, kp = gds_knee(0.2, 0.040), gds_knee(0.3, 0.045)
     save_json("bias.json", {"printed": {
         "t_bias_us": max(tau for _, tau in lines.values()) * np.log(100) * 1e6,
         "vibias_max_v": 0.65, "idd_peak_ua": 30.0,

@@ -1,0 +1,49 @@
+# kavsleepamp: build, measure and sign off the macro.
+SHELL := /bin/bash
+#
+#   make          the main job: build, sign-off of every configuration, the results table
+#   make test     what CI runs: build everything from source, pytest, then `signoff run`
+#                 whole on each configuration in signoff/
+#   make seq      the sequencer for ngspice's d_cosim (build/seq/kavs_seq.vvp)
+#   make logic    the sequencer's self-checking bench in Icarus
+#   make results  README's results table from the last sign-off run (tools/results.py)
+#   make cases    regenerate tests/cases/ (tests/cases/make_cases.py)
+#
+# `signoff` is the project's sign-off tool; only its last line SIGNOFF PASS is signed off.
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(sort $(wildcard signoff/*.toml))
+
+include mk/seq.mk
+
+.PHONY: all build test pytest signoff results cases clean
+
+all: build signoff results
+
+build: seq
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration, whole; the run's exit status is the verdict's (SIGNOFF FAIL exits 1).
+# Each report is kept as build/signoff/NAME.log for the results table.
+signoff: build
+	@mkdir -p build/signoff
+	@set -e; for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  echo "== $(SIGNOFF) run $$c"; \
+	  $(SIGNOFF) run $$c 2>&1 | tee build/signoff/$$n.log; \
+	  test $${PIPESTATUS[0]:-0} -eq 0 || exit 1; \
+	done
+
+test: build pytest signoff
+
+results:
+	$(PYTHON) tools/results.py
+
+cases:
+	cd tests/cases && $(PYTHON) make_cases.py
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,350 @@
+// kavs_seq_tb: self-checking bench of the wake-up sequencer kavs_seq, for
+// Icarus Verilog (iverilog -g2012).  Fixed seed.  Prints exactly two final
+// lines:
+//   failures = N         checks that failed (including a bench that did not
+//                        exercise what it must, or ran into its time limit)
+//   unknown_outputs = N  PRE or READY seen as X/Z at a sampled time after
+//                        rst_n was first released, or while EN is low after
+//                        reset was first asserted
+//
+// Bound checked for PRE's fall.  Clock rising edges are counted from the
+// start (EN rising with rst_n high, or rst_n rising with EN high; an edge at
+// the same time as the start counts as edge 1).  The synchroniser takes 2
+// edges, so PRE falls on edge N_PRE+2; when the start lands on a clock edge
+// the first flop may or may not capture it (in silicon: metastability), so
+// PRE falls on edge N_PRE+2 or N_PRE+3.  In time: between (N_PRE+1) and
+// (N_PRE+2) clock periods after the start.  READY rises exactly N_RDY edges
+// after the edge on which PRE fell.  Both change only on a clock edge.
+// PRE rises in the same time step as the start; EN or rst_n low clears PRE
+// and READY in the same time step (checked 1 ps later, no clock edge between).
+
+`timescale 1ns/1ps
+
+module kavs_seq_tb;
+
+    // 0: the RTL default.  make logic passes SEQ_N_PRE / SEQ_N_RDY here.
+    parameter integer N_PRE = 0;
+    parameter integer N_RDY = 0;
+
+    localparam integer SEED     = 20240611;
+    localparam real    TCLK     = 500.0;        // ns, 2 MHz
+    localparam real    SETTLE   = 0.001;        // ns: sample 1 ps after an event
+    localparam integer N_RANDOM = 400;
+
+    reg  clk, rst_n, en;
+    wire pre, ready;
+    wire clr = rst_n & en;                      // the bench's view of "running"
+
+    // The DUT, with only the counts that are given overridden.
+    generate
+        if (N_PRE > 0 && N_RDY > 0) begin : g
+            kavs_seq #(.N_PRE(N_PRE), .N_RDY(N_RDY)) dut (.*);
+        end else if (N_PRE > 0) begin : g
+            kavs_seq #(.N_PRE(N_PRE)) dut (.*);
+        end else if (N_RDY > 0) begin : g
+            kavs_seq #(.N_RDY(N_RDY)) dut (.*);
+        end else begin : g
+            kavs_seq dut (.*);
+        end
+    endgenerate
+
+    integer np, nr;                             // the DUT's counts, read at time 0
+    integer failures = 0, unknown_outputs = 0;
+    integer seed = SEED;                        // state of $urandom(seed)
+
+    function automatic integer rnd(input integer n);   // 0 .. n-1
+        rnd = $urandom(seed) % n;
+    endfunction
+
+    // Coverage: the bench fails if it did not see these.
+    integer n_pre_fall_ok = 0, n_ready_ok = 0, n_starts = 0;
+    integer n_coincident = 0, n_late_capture = 0;
+    integer n_drop_pre = 0, n_drop_rdy_count = 0, n_drop_ready = 0, n_rst_mid = 0;
+
+    bit reset_seen = 0, released_once = 0;
+
+    task automatic fail(input string msg);
+        failures = failures + 1;
+        if (failures <= 20)
+            $display("FAIL at %0.3f ns: %s", $realtime, msg);
+    endtask
+
+    // ---- Clock: rising edges at 250 ns + k * 500 ns ----
+    initial begin
+        clk = 1'b0;
+        forever #(TCLK / 2) clk = ~clk;
+    end
+
+    // ---- Model state, kept by the monitor ----
+    realtime t_edge = -1.0;       // last rising clock edge
+    realtime t_start = -1.0;      // last rise of clr
+    realtime t_stop = -1.0;       // last fall of clr
+    realtime t_pre_fell = -1.0, t_ready_rose = -1.0;
+    integer  n_edge = 0;          // edges since t_start (coincident edge counts)
+    integer  fall_n = 0;          // edge on which PRE fell, 0: not yet
+    integer  rise_n = 0;          // edge on which READY rose, 0: not yet
+    bit      coincident = 0;
+
+    always @(rst_n) begin
+        if (rst_n === 1'b0) reset_seen = 1;
+        if (rst_n === 1'b1 && reset_seen) released_once = 1;
+    end
+
+    always @(negedge pre) t_pre_fell = $realtime;
+    always @(posedge ready) t_ready_rose = $realtime;
+
+    // Start: PRE must be high 1 ps later, READY low.
+    always @(posedge clr) begin
+        t_start = $realtime;
+        n_edge = 0; fall_n = 0; rise_n = 0; coincident = 0;
+        n_starts = n_starts + 1;
+        #(SETTLE);
+        if (clr === 1'b1) begin
+            if (pre !== 1'b1) fail("PRE did not rise with the start");
+            if (ready !== 1'b0) fail("READY not low at the start");
+        end
+    end
+
+    // Stop: EN or rst_n low clears PRE and READY at once.
+    always @(negedge clr) begin
+        t_stop = $realtime;
+        #(SETTLE);
+        if (pre !== 1'b0) fail("PRE not cleared at once by EN or rst_n low");
+        if (ready !== 1'b0) fail("READY not cleared at once by EN or rst_n low");
+    end
+
+    // Every rising clock edge: advance the model and compare.
+    always @(posedge clk) begin : edge_check
+        realtime te;
+        te = $realtime;
+        t_edge = te;
+        #(SETTLE);
+        if (clr === 1'b1 && t_start >= 0.0 && te >= t_start) begin
+            n_edge = n_edge + 1;
+            if (te == t_start) begin
+                coincident = 1;
+                n_coincident = n_coincident + 1;
+            end
+            // PRE
+            if (fall_n == 0) begin
+                if (pre === 1'b0) begin
+                    fall_n = n_edge;
+                    if (t_pre_fell != te)
+                        fail("PRE fell between clock edges");
+                    if (fall_n == np + 2 || (coincident && fall_n == np + 3)) begin
+                        n_pre_fall_ok = n_pre_fall_ok + 1;
+                        if (fall_n == np + 3) n_late_capture = n_late_capture + 1;
+                    end else
+                        fail($sformatf("PRE fell on edge %0d, bound %0d%s", fall_n, np + 2,
+                                       coincident ? " or +1" : ""));
+                end else if (n_edge > np + 2 || (n_edge == np + 2 && !coincident))
+                    fail($sformatf("PRE still high on edge %0d", n_edge));
+            end else if (pre !== 1'b0)
+                fail("PRE high again while running");
+            // READY
+            if (rise_n == 0) begin
+                if (ready === 1'b1) begin
+                    rise_n = n_edge;
+                    if (t_ready_rose != te)
+                        fail("READY rose between clock edges");
+                    if (fall_n != 0 && rise_n == fall_n + nr)
+                        n_ready_ok = n_ready_ok + 1;
+                    else
+                        fail($sformatf("READY rose on edge %0d, PRE fell on edge %0d",
+                                       rise_n, fall_n));
+                end else if (fall_n != 0 && n_edge >= fall_n + nr)
+                    fail("READY late");
+            end else if (ready !== 1'b1)
+                fail("READY fell while running");
+        end else if (clr === 1'b0) begin
+            if (pre !== 1'b0 || ready !== 1'b0)
+                fail("outputs not low with EN or rst_n low");
+        end
+    end
+
+    // Every output change: at a legal time only.  PRE rises only with the
+    // start; PRE and READY fall with the stop; otherwise PRE falls and READY
+    // rises only on a clock edge while running.  (A zero-width glitch shows
+    // here as a rise or fall at an illegal time.)
+    task automatic check_change(input string name, input realtime t, input logic v);
+        #(SETTLE / 2);
+        if (!reset_seen || t == 0.0) return;
+        if (v === 1'b0 && t == t_stop) return;
+        if (name == "PRE" && v === 1'b1 && t == t_start) return;
+        if (v === (name == "PRE" ? 1'b0 : 1'b1) && t == t_edge && clr === 1'b1) return;
+        fail($sformatf("%s changed to %b at an illegal time", name, v));
+    endtask
+    always @(pre)   fork check_change("PRE", $realtime, pre); join_none
+    always @(ready) fork check_change("READY", $realtime, ready); join_none
+
+    // Unknowns: sampled 1 ps after each clock edge (both) and each input change.
+    task automatic sample_unknowns;
+        if (released_once || (reset_seen && en === 1'b0)) begin
+            if ($isunknown(pre))   unknown_outputs = unknown_outputs + 1;
+            if ($isunknown(ready)) unknown_outputs = unknown_outputs + 1;
+        end
+    endtask
+    always @(clk or en or rst_n) begin
+        #(SETTLE);
+        sample_unknowns();
+    end
+
+    // ---- Stimulus helpers ----
+
+    // Wait to a given phase (ns after a rising clock edge, 0 <= ph < TCLK).
+    task automatic to_phase(input real ph);
+        @(posedge clk);
+        if (ph > 0.0) #(ph);
+    endtask
+
+    task automatic wait_cycles(input integer n);
+        repeat (n) @(posedge clk);
+    endtask
+
+    // One complete wake: EN up at a phase, held through READY, then down.
+    task automatic full_wake(input real ph);
+        to_phase(ph);
+        en = 1'b1;
+        wait_cycles(np + nr + 4);
+        #(37.0);
+        en = 1'b0;
+        #(3.0 * TCLK);
+    endtask
+
+    // ---- Test sequence ----
+    integer i, k, kind;
+    real    ph;
+
+    initial begin : stimulus
+        np = g.dut.N_PRE;
+        nr = g.dut.N_RDY;
+        $display("kavs_seq_tb: N_PRE = %0d, N_RDY = %0d, seed = %0d", np, nr, SEED);
+
+        // Reset with EN low; released off a clock edge.
+        rst_n = 1'b0;
+        en    = 1'b0;
+        #(1003.0);
+        rst_n = 1'b1;
+        #(1000.0);
+
+        // Directed: EN rising in each clock phase and on each edge.
+        full_wake(300.0);                       // clock low
+        full_wake(10.0);                        // clock high
+        full_wake(TCLK / 2);                    // on the falling edge
+        // On the rising edge, after the DUT's flops (not captured: +1 edge).
+        @(posedge clk) en <= 1'b1;
+        wait_cycles(np + nr + 4); #(11.0); en = 1'b0; #(3.0 * TCLK);
+        // On the rising edge, in the same time step (race: either result).
+        @(posedge clk) en = 1'b1;
+        wait_cycles(np + nr + 4); #(11.0); en = 1'b0; #(3.0 * TCLK);
+
+        // Directed: EN dropping before PRE falls, then straight back up.
+        for (k = 0; k <= np + 1; k = k + 1) begin
+            to_phase(120.0);
+            en = 1'b1;
+            wait_cycles(k); #(60.0);
+            en = 1'b0; n_drop_pre = n_drop_pre + 1;
+            #(3.0);
+            en = 1'b1;                          // full sequence again
+            wait_cycles(np + nr + 4); #(5.0);
+            en = 1'b0; #(2.0 * TCLK);
+        end
+
+        // Directed: EN dropping after PRE fell, before READY (none if N_RDY = 1).
+        for (k = 1; k < nr; k = k + 1) begin
+            to_phase(400.0);
+            en = 1'b1;
+            wait_cycles(np + 2 + k); #(30.0);
+            en = 1'b0; n_drop_rdy_count = n_drop_rdy_count + 1;
+            #(TCLK / 3);
+            en = 1'b1;
+            wait_cycles(np + nr + 4); #(5.0);
+            en = 1'b0; #(2.0 * TCLK);
+        end
+
+        // Directed: EN dropping with READY high, then up within a clock.
+        to_phase(200.0);
+        en = 1'b1;
+        wait_cycles(np + nr + 5); #(90.0);
+        en = 1'b0; n_drop_ready = n_drop_ready + 1;
+        #(100.0);
+        en = 1'b1;
+        wait_cycles(np + nr + 4); #(5.0);
+        en = 1'b0; #(2.0 * TCLK);
+
+        // Directed: rst_n pulses with EN high (mid-PRE, mid-count, READY high)
+        // and with EN low; rst_n and EN released together.
+        for (k = 1; k <= np + nr + 3; k = k + 3) begin
+            to_phase(333.0);
+            en = 1'b1;
+            wait_cycles(k); #(77.0);
+            rst_n = 1'b0; n_rst_mid = n_rst_mid + 1;
+            #(TCLK * 1.5);
+            rst_n = 1'b1;                       // restarts with EN high
+            wait_cycles(np + nr + 4); #(5.0);
+            en = 1'b0; #(2.0 * TCLK);
+        end
+        rst_n = 1'b0; #(700.0); rst_n = 1'b1; #(700.0);
+        to_phase(50.0);
+        rst_n = 1'b0; #(TCLK);
+        en = 1'b1; rst_n = 1'b1;                // together
+        wait_cycles(np + nr + 4); #(5.0);
+        en = 1'b0; #(2.0 * TCLK);
+
+        // Directed: EN pulses shorter than a clock period.
+        for (k = 0; k < 4; k = k + 1) begin
+            to_phase(50.0 + 100.0 * k);
+            en = 1'b1; #(90.0); en = 1'b0;
+            #(TCLK);
+        end
+
+        // Random: phase (1 in 8 on the rising edge), high time from a short
+        // pulse to past READY, low time from 1 ns to 3 cycles, 1 in 10 with a
+        // rst_n pulse.
+        for (i = 0; i < N_RANDOM; i = i + 1) begin
+            kind = rnd(8);
+            ph = rnd(500);
+            @(posedge clk);
+            if (kind != 0) #(ph);
+            en = 1'b1;
+            #(1.0 + rnd((np + nr + 6) * 500));
+            if (rnd(10) == 0) begin
+                rst_n = 1'b0; n_rst_mid = n_rst_mid + 1;
+                #(1.0 + rnd(1000));
+                rst_n = 1'b1;
+                #(1.0 + rnd((np + nr + 6) * 500));
+            end
+            en = 1'b0;
+            #(1.0 + rnd(1500));
+        end
+        en = 1'b0;
+        #(2.0 * TCLK);
+
+        // Coverage: a bench that did not see these has not checked them.
+        if (n_pre_fall_ok < 30) fail("too few PRE falls checked");
+        if (n_ready_ok < 30)    fail("too few READY rises checked");
+        if (n_coincident < 2)   fail("no start on a rising clock edge");
+        if (n_late_capture < 1) fail("no start missed by the first flop");
+        if (n_drop_pre < 1 || (nr > 1 && n_drop_rdy_count < 1) || n_drop_ready < 1 ||
+            n_rst_mid < 1)
+            fail("a directed case did not run");
+        $display("checked: %0d starts, %0d PRE falls (%0d on edge N_PRE+3), %0d READY rises, %0d starts on a clock edge",
+                 n_starts, n_pre_fall_ok, n_late_capture, n_ready_ok, n_coincident);
+        finish_bench();
+    end
+
+    // Watchdog: a bench that runs past twice its longest length fails.
+    initial begin
+        #(SETTLE);
+        #(2.0 * (N_RANDOM + 200) * (np + nr + 10) * TCLK);
+        fail("time limit reached");
+        finish_bench();
+    end
+
+    task automatic finish_bench;
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish(0);                             // 0: no closing message
+    endtask
+
+endmodule

@@ -1,0 +1,59 @@
+* kavsleepamp supply bench: supply current from a transient, averaged after settling.
+* Enabled: a 0.3 V unity-gain buffer, EN at 1 us with PRE held for 2 us as the sequencer does;
+* idd_on_ua averages 15 us to 20 us and includes the 1 uA bias input.
+* Disabled: bias off (ion = 0), EN = PRE = 0, INP at 0.3 V, the buffer's OUT (= INN) held at
+* 0 V, 0.3 V and VDD in turn (three copies, each on its own supply); idd_off_na is the worst.
+.include ../cir/kavs_amp.spice
+.include ibias.inc
+VCM cm 0 0.3
+VEN en 0 PWL(0 0 1u 0 1.01u {vdd})
+VPR pre 0 PWL(0 0 1u 0 1.01u {vdd} 3u {vdd} 3.01u 0)
+* enabled buffer
+VDD1 vdd1 0 {vdd}
+XI1 vdd1 ib1 ibias_fix
+X1  vdd1 0 ib1 cm out1 out1 en pre kavs_amp
+CL1 out1 0 5p
+* disabled, OUT held low, at the input common mode, and high
+VDD2 vdd2 0 {vdd}
+XI2 vdd2 ib2 ibias_fix ion=0
+X2  vdd2 0 ib2 cm o2 o2 0 0 kavs_amp
+VO2 o2 0 0
+VDD3 vdd3 0 {vdd}
+XI3 vdd3 ib3 ibias_fix ion=0
+X3  vdd3 0 ib3 cm o3 o3 0 0 kavs_amp
+VO3 o3 0 0.3
+VDD4 vdd4 0 {vdd}
+XI4 vdd4 ib4 ibias_fix ion=0
+X4  vdd4 0 ib4 cm o4 o4 0 0 kavs_amp
+VO4 o4 0 {vdd}
+.control
+set num_threads=1
+save i(vdd1) i(vdd2) i(vdd3) i(vdd4) v(out1)
+tran 10n 20u
+meas tran ion avg i(vdd1) from=15u to=20u
+meas tran ioff0 avg i(vdd2) from=15u to=20u
+meas tran ioff03 avg i(vdd3) from=15u to=20u
+meas tran ioffv avg i(vdd4) from=15u to=20u
+meas tran vout find v(out1) at=20u
+if ion = 0 or ioff0 = 0 or ioff03 = 0 or ioffv = 0
+  echo "supply: a measure failed"
+  quit 1
+end
+let idd_on_ua = -ion*1e6
+let a = -ioff0*1e9
+let b = -ioff03*1e9
+let c = -ioffv*1e9
+let idd_off_na = a
+if b > idd_off_na
+  let idd_off_na = b
+end
+if c > idd_off_na
+  let idd_off_na = c
+end
+echo "idd_on_ua = $&idd_on_ua"
+echo "idd_off_na = $&idd_off_na"
+echo "idd_off_out0_na = $&a"
+echo "idd_off_out03_na = $&b"
+echo "idd_off_outvdd_na = $&c"
+.endc
+.end
