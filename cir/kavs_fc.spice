@@ -16,6 +16,6 @@ XMCA LG VBNC fa VSS    sg13_lv_nmos w=20u l=1u ng=4    ; 2.25 uA at 0.11 uA/sq: 
 XMCB O1 VBNC fb VSS    sg13_lv_nmos w=20u l=1u ng=4    ; its pair
 XMLA xpa LG VDD VDD    sg13_lv_pmos w=18u l=2u ng=18   ; 2.25 uA at 0.0625 uA/sq (IC about 1.5): a lower knee than the VBP unit's
 XMLB xpb LG VDD VDD    sg13_lv_pmos w=18u l=2u ng=18   ; its pair
-XMPA LG VBPC xpa VDD   sg13_lv_pmos w=20u l=1u ng=4    ; reference-side cascode
-XMPB O1 VBPC xpb VDD   sg13_lv_pmos w=20u l=1u ng=4    ; output-side cascode
+XMPA LG VBPC xpa VDD   sg13_lv_pmos w=10u l=0.5u ng=2  ; reference-side cascode
+XMPB O1 VBPC xpb VDD   sg13_lv_pmos w=10u l=0.5u ng=2  ; output-side cascode
 .ends kavs_fc

@@ -9,18 +9,17 @@
 * VDD and O1 at VSS join through the fold nodes and the input pair (a path of on devices); and with
 * LG at VDD the off cascode-and-sink NMOS stack under it still leaked 96 nA at ff, 1.32 V, 85 C
 * (NMOS off current is about 8 nA/um there, PMOS about 0.1 nA/um).  See docs/failures.md.
-* Start: nothing waits on a parked cascode.  VBP is a cascoded copy of VBN whose cascode gate VBNC
-* is boosted to VDD while PRE is high (PRE rises with EN), so every NMOS branch conducts at once;
-* VBPC is pulled down by its own generator as soon as VBN is up.
+* Start: the generator also has a zero-current state (VBNC low, so the cascoded copy that makes VBP
+* carries nothing).  A self-stopping kick leaves it: while VBP's copy XKP carries less than VBN's copy
+* XKN, node k is low and XKK feeds VBNC; once the bias runs, XKP (0.25 uA) outweighs XKN (tens of
+* nA) and k rises to VDD, shutting the kick.  In the dead state VBN is high (IBIAS has nowhere to go),
+* so the kick cannot stop there.  No PRE timing is involved.
 * PRE=1: O1 to VPRE (the stage-2 driver's replica VGS), so stage 2 starts at its quiescent point.
 .subckt kavs_pd VDD VSS EN PRE IBIAS VBP VBPC VBN VBNC LG O1 VPRE
-* local inverters: two stacked NMOS each, so the off NMOS under a high output leaks little
+* local inverter: two stacked NMOS, so the off NMOS under its high output leaks little
 XIP  ENB EN VDD VDD   sg13_lv_pmos w=0.3u l=0.5u
 XIN1 ENB EN ni VSS    sg13_lv_nmos w=0.3u l=1u
 XIN2 ni EN VSS VSS    sg13_lv_nmos w=0.3u l=1u
-XJP  PREB PRE VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XJN1 PREB PRE nj VSS  sg13_lv_nmos w=0.3u l=1u
-XJN2 nj PRE VSS VSS   sg13_lv_nmos w=0.3u l=1u
 * EN=0 parking; 0.5u/0.5u switches: on-resistance far below the nodes' own impedance
 XSBP VBP  EN  VDD VDD sg13_lv_pmos w=0.5u l=0.5u     ; tail, stage-2 load, generator sources off
 XSPC VBPC EN  VDD VDD sg13_lv_pmos w=0.5u l=0.5u     ; load cascodes off
@@ -29,9 +28,11 @@ XSBN VBN  ENB VSS VSS sg13_lv_nmos w=0.5u l=0.5u     ; sinks and copies off
 XSIB IBIAS ENB VSS VSS sg13_lv_nmos w=0.5u l=0.5u    ; reference diode off, the bench current shunted
 XSO1 O1   ENB VSS VSS sg13_lv_nmos w=0.5u l=0.5u     ; driver off, OUT high-impedance
 XSNC VBNC ENB VSS VSS sg13_lv_nmos w=0.5u l=0.5u     ; fold cascodes off (no sleep path through the pair)
+* start kick (see above); k parked high while EN=0, so the kick is off in sleep
+XKS  k    EN   VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XKP  k    VBP  VDD VDD sg13_lv_pmos w=1u l=2u        ; one PMOS unit: 0.25 uA once the bias runs
+XKN  k    VBN  VSS VSS sg13_lv_nmos w=0.5u l=8u      ; 1/16 of an NMOS unit, long for little sleep leakage
+XKK  VBNC k    VDD VDD sg13_lv_pmos w=0.15u l=4u     ; the kick, a few uA into VBNC
 * PRE=1 (only while EN=1: the sequencer clears PRE with EN)
-XBNC nk   PREB VDD VDD sg13_lv_pmos w=0.5u l=0.5u    ; start kick, on while PRE is high
-XBNK VBNC VSS  nk  VDD sg13_lv_pmos w=0.15u l=30u    ; limits the kick to a fraction of a microamp, so VBNC sits
-*                                                      just above its final value, not at VDD, when PRE falls
 XPRE O1   PRE  VPRE VSS sg13_lv_nmos w=1u l=0.13u    ; precharge O1 (and Cc through Rz) to VPRE
 .ends kavs_pd

@@ -18,10 +18,12 @@
 `timescale 1ns/1ps
 
 module kavs_seq #(
-    // Product values, from the wake bench's worst case over the five corners:
-    // the bias is within 1% about 1.4 us after EN, inside the shortest PRE (sync + 1 cycle);
-    // OUT is within 1 mV at most 1.3 us after PRE falls, so READY waits 5 cycles (2.5 us).
-    parameter integer N_PRE = 1,  // clock cycles of PRE after synchronised EN
+    // Product values, from the bias and wake benches' worst cases over the five corners:
+    // every bias line is within 1% at most 0.93 us after EN, so even the shortest PRE
+    // (EN just before a clock edge: 3 periods, 1.5 us, with N_PRE = 2) ends after it, with
+    // room; OUT is within 1 mV about 0.7 us after PRE falls, so READY, 5 cycles (2.5 us)
+    // later, has more than a microsecond in hand.
+    parameter integer N_PRE = 2,  // clock cycles of PRE after synchronised EN
     parameter integer N_RDY = 5   // clock cycles from PRE's fall to READY
 ) (
     input  wire clk,    // bench clock, 2 MHz

@@ -1,15 +1,16 @@
 * kavsleepamp bias bench: the bias from EN, and the cascoded lower devices' margin over their knee.
 * Node voltages only (labelled nets of the schematic), no device parameters, so it can run on an
-* extracted core.  DUT 1 is woken: EN at 1 us, PRE for 1.0 us (the shortest the sequencer gives:
-* EN just before a CLK edge, N_PRE = 1); t_bias_us is the last time a bias line (VBN, VBNC, VBP,
+* extracted core.  DUT 1 is woken: EN at 1 us, PRE for 1.5 us (the shortest the sequencer gives:
+* EN just before a CLK edge, N_PRE = 2); t_bias_us is the last time a bias line (VBN, VBNC, VBP,
 * VBPC) is outside 1% of its final value; vibias_max_v the highest IBIAS (the fixture's compliance
 * shows a start that fails); idd_peak_ua the peak supply current.  DUT 2 is enabled at DC: a replica
 * of a fold sink (gate on DUT 2's VBN) and of a load lower device (gate on its LG) are swept in VDS;
 * knee = where the current comes within 2% of its saturation line (fit 0.4..0.6 V).  margin_min_mv
-* = V_x (the fold node, DUT 1's final) - knee; margin_p_mv the same for the load (VDD - its drain).
+* = V_x (the lower of the two fold nodes, DUT 1's final) - knee; margin_p_mv the same for the load
+* (VDD - the higher of its two lower devices' drains).
 .include ../cir/kavs_amp.spice
 .include ibias.inc
-.param ton=1u tpre=1.0u tstop=8u
+.param ton=1u tpre=1.5u tstop=8u
 .csparam vdd={vdd}
 .csparam ton={ton}
 VDD vdd 0 {vdd}
@@ -31,14 +32,19 @@ XRP drp grp vdd vdd sg13_lv_pmos w=18u l=2u ng=18
 VRP vdd drp 0.3
 .control
 set num_threads=1
-save v(en) v(x1.vbn) v(x1.vbnc) v(x1.vbp) v(x1.vbpc) v(x1.xc.xf.fa) v(x1.xc.xf.xpa) v(ib1) i(vdd) i(vrn) i(vrp)
+save v(en) v(x1.vbn) v(x1.vbnc) v(x1.vbp) v(x1.vbpc) v(x1.xc.xf.fa) v(x1.xc.xf.fb) v(x1.xc.xf.xpa) v(x1.xc.xf.xpb) v(ib1) i(vdd) i(vrn) i(vrp)
 tran 5n 8u 0 10n
 let vbn = v(x1.vbn)
 let vbnc = v(x1.vbnc)
 let vbp = v(x1.vbp)
 let vbpc = v(x1.vbpc)
-let vx = v(x1.xc.xf.fa)
-let vxp = vdd - v(x1.xc.xf.xpa)
+* the lower of the two sides' V_x (reference and output side), point by point
+let vxa = v(x1.xc.xf.fa)
+let vxb = v(x1.xc.xf.fb)
+let vx = vxa*(vxa le vxb) + vxb*(vxa gt vxb)
+let vxpa = vdd - v(x1.xc.xf.xpa)
+let vxpb = vdd - v(x1.xc.xf.xpb)
+let vxp = vxpa*(vxpa le vxpb) + vxpb*(vxpa gt vxpb)
 let ibias = v(ib1)
 * the supply current of DUT 1 alone: the shared VDD also feeds DUT 2 (constant) and the replicas
 let idd = -i(vdd)

@@ -13,7 +13,7 @@ kavs_seq in ngspice: the sequencer's RTL co-simulated with Icarus through XSPICE
 
 .param vdd=1.2      $ analog supply: 1.08 / 1.2 / 1.32 V at the corners
 .param tclk=500n    $ 2 MHz bench clock
-.param n_pre=1      $ the counts the vvp was built with (SEQ_N_PRE, SEQ_N_RDY):
+.param n_pre=2      $ the counts the vvp was built with (SEQ_N_PRE, SEQ_N_RDY):
 .param n_rdy=5      $ the checks and the EN timing below follow them
 * EN pulse 1: up at 2.01 us, 10 ns after a clock edge; down one cycle after
 * READY's latest time.  Pulse 2: up 2.5 cycles later (clock low phase), down

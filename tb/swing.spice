@@ -27,7 +27,7 @@ foreach k 0 1 2 3 4 5 6
   let tgt = 0.15 + $k*($vvs - 0.3)/6
   let vo = v(out)
   if abs(vo - tgt) > 1e-3
-    echo "swing: the servo did not hold OUT at $&tgt V"
+    echo "swing: the servo did not hold OUT at $&tgt V: OUT sat at $&vo V"
     quit 1
   end
   set tgts = "$&tgt"
