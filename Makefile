@@ -8,16 +8,20 @@ SHELL := /bin/bash
 #   make logic    the sequencer's self-checking bench in Icarus
 #   make results  README's results table from the last sign-off run (tools/results.py)
 #   make cases    regenerate tests/cases/ (tests/cases/make_cases.py)
+#   make rz-sweep the nulling resistor swept at five corners, recorded in docs/rz_sweep.md
 #
 # `signoff` is the project's sign-off tool; only its last line SIGNOFF PASS is signed off.
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
-CONFIGS := $(sort $(wildcard signoff/*.toml))
+# every configuration in signoff/; the locked limits files are included by them, not run
+CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+
+.DEFAULT_GOAL := all
 
 include mk/seq.mk
 
-.PHONY: all build test pytest signoff results cases clean
+.PHONY: all build test pytest signoff results cases rz-sweep clean
 
 all: build signoff results
 
@@ -41,6 +45,9 @@ test: build pytest signoff
 
 results:
 	$(PYTHON) tools/results.py
+
+rz-sweep:
+	$(PYTHON) tools/rz_sweep.py
 
 cases:
 	cd tests/cases && $(PYTHON) make_cases.py

@@ -1,8 +1,10 @@
 * kavsleepamp supply bench: supply current from a transient, averaged after settling.
 * Enabled: a 0.3 V unity-gain buffer, EN at 1 us with PRE held for 2 us as the sequencer does;
 * idd_on_ua averages 15 us to 20 us and includes the 1 uA bias input.
-* Disabled: bias off (ion = 0), EN = PRE = 0, INP at 0.3 V, the buffer's OUT (= INN) held at
-* 0 V, 0.3 V and VDD in turn (three copies, each on its own supply); idd_off_na is the worst.
+* Disabled: bias off (ion = 0), EN = PRE = 0, a buffer (OUT = INN) whose OUT is held: INP at 0.3 V
+* with OUT at 0 V, 0.3 V and VDD, and INP at 0 V with OUT at 0 V and VDD (five copies, each on its
+* own supply); idd_off_na is the worst.  A buffer may sleep with OUT anywhere: with the plan's
+* parking states, OUT low opened a path of on devices through the input pair (design review).
 .include ../cir/kavs_amp.spice
 .include ibias.inc
 VCM cm 0 0.3
@@ -26,16 +28,26 @@ VDD4 vdd4 0 {vdd}
 XI4 vdd4 ib4 ibias_fix ion=0
 X4  vdd4 0 ib4 cm o4 o4 0 0 kavs_amp
 VO4 o4 0 {vdd}
+VDD5 vdd5 0 {vdd}
+XI5 vdd5 ib5 ibias_fix ion=0
+X5  vdd5 0 ib5 0 o5 o5 0 0 kavs_amp
+VO5 o5 0 0
+VDD6 vdd6 0 {vdd}
+XI6 vdd6 ib6 ibias_fix ion=0
+X6  vdd6 0 ib6 0 o6 o6 0 0 kavs_amp
+VO6 o6 0 {vdd}
 .control
 set num_threads=1
-save i(vdd1) i(vdd2) i(vdd3) i(vdd4) v(out1)
+save i(vdd1) i(vdd2) i(vdd3) i(vdd4) i(vdd5) i(vdd6) v(out1)
 tran 10n 20u
 meas tran ion avg i(vdd1) from=15u to=20u
 meas tran ioff0 avg i(vdd2) from=15u to=20u
 meas tran ioff03 avg i(vdd3) from=15u to=20u
 meas tran ioffv avg i(vdd4) from=15u to=20u
+meas tran ioffl0 avg i(vdd5) from=15u to=20u
+meas tran ioffl1 avg i(vdd6) from=15u to=20u
 meas tran vout find v(out1) at=20u
-if ion = 0 or ioff0 = 0 or ioff03 = 0 or ioffv = 0
+if ion = 0 or ioff0 = 0 or ioff03 = 0 or ioffv = 0 or ioffl0 = 0 or ioffl1 = 0
   echo "supply: a measure failed"
   quit 1
 end
@@ -43,6 +55,8 @@ let idd_on_ua = -ion*1e6
 let a = -ioff0*1e9
 let b = -ioff03*1e9
 let c = -ioffv*1e9
+let d = -ioffl0*1e9
+let e = -ioffl1*1e9
 let idd_off_na = a
 if b > idd_off_na
   let idd_off_na = b
@@ -50,10 +64,18 @@ end
 if c > idd_off_na
   let idd_off_na = c
 end
+if d > idd_off_na
+  let idd_off_na = d
+end
+if e > idd_off_na
+  let idd_off_na = e
+end
 echo "idd_on_ua = $&idd_on_ua"
 echo "idd_off_na = $&idd_off_na"
 echo "idd_off_out0_na = $&a"
 echo "idd_off_out03_na = $&b"
 echo "idd_off_outvdd_na = $&c"
+echo "idd_off_in0_out0_na = $&d"
+echo "idd_off_in0_outvdd_na = $&e"
 .endc
 .end

@@ -81,6 +81,28 @@ def test_wake(tmp_path):
     assert got["fold_peak_mv"] == pytest.approx(e["fold_peak_mv"], abs=1e-3)
 
 
+def test_wake_episodes(tmp_path):
+    """Each case timed from its own EN edge (the bench's one sequencer, two episodes)."""
+    rc, out, err = run("wake", lay(tmp_path, {"wake_episodes.ngraw": "wake.raw",
+                                              "wake_episodes.txt": "wake.txt"}))
+    assert rc == 0, err
+    got = figures(out)
+    e = expected("wake_episodes.json")["printed"]
+    assert got["wake_case"] == e["wake_case"]
+    for k in ("t_wake_us", "t_ready_us", "ready_margin_us", "t_pre_us"):
+        assert got[k] == pytest.approx(e[k], abs=2e-3), k
+    assert got["ready_err_mv"] == pytest.approx(e["ready_err_mv"], rel=2e-3)
+    assert got["fold_peak_mv"] == pytest.approx(e["fold_peak_mv"], abs=1e-3)
+
+
+def test_wake_episodes_partial_edges(tmp_path):
+    """Only some cases' EN edges given: refused, not guessed."""
+    lay(tmp_path, {"wake_episodes.ngraw": "wake.raw"})
+    (tmp_path / "wake.txt").write_text("vdd = 1.2\nt_en1 = 5e-7\nt_en2 = 5e-7\n")
+    rc, out, err = run("wake", tmp_path)
+    assert rc != 0 and out == "" and "t_en" in err
+
+
 def test_wake_needs_params(tmp_path):
     lay(tmp_path, {"wake.ngraw": "wake.raw"})
     (tmp_path / "wake.txt").write_text("t_en = 5e-7\nvdd 1.2\n")

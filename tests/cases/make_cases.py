@@ -20,6 +20,7 @@ Outputs:
   worst_cases.json labelled values with a tie for the worst
   offset_draws.txt 50 draws from N(0.3 mV, 2 mV), in volts, seed 2
   wake.ngraw, wake.txt, wake.json   a synthetic wake bench and its answers
+  wake_episodes.ngraw, .txt, .json  the wake bench's form with one EN edge a case
   bias.ngraw, bias.txt, bias.json   a synthetic bias bench and its answers
 """
 
@@ -252,6 +253,58 @@ def wake_case():
                     "wake_case": int(np.argmax(e["t_wake"])) + 1}})
 
 
+def wake_episodes_case():
+    """The wake bench's episode form: each case has its own EN edge (en1..en4, t_en1..t_en4);
+    cases 3 and 4 are woken 2 us after cases 1 and 2, with the same shapes as wake_case."""
+    vdd, t = 1.2, np.arange(0, 501) * 20e-9                         # 0 .. 10 us
+    t_ens = [0.5e-6, 0.5e-6, 2.5e-6, 2.5e-6]
+    tau = [0.50e-6, 0.60e-6, 0.70e-6, 0.55e-6]
+    tr = [4.20e-6, 4.50e-6, 4.80e-6, 4.40e-6]
+    tp = [0.30e-6, 0.36e-6, 0.40e-6, 0.24e-6]
+    pa = [5e-3, 8e-3, 3e-3, 6e-3]
+    pb = [4e-3, 9e-3, 2e-3, 7e-3]
+    vecs = [("time", "time", t)]
+    expect = {"t_wake": [], "t_ready": [], "ready_err": [], "ready_margin": [],
+              "fold_peak": [], "t_pre": []}
+    for k in range(4):
+        t_en = t_ens[k]
+        dt = t - t_en
+        after = dt > 0
+        out = np.where(after, 0.3 - 0.3 * np.exp(-dt / tau[k]), 0.0)
+        ready = vdd * np.clip((dt - tr[k]) / 40e-9 + 0.5, 0, 1)
+        pre = vdd * np.clip(0.5 - (dt - tp[k]) / 40e-9, 0, 1)
+        fa = 0.5 + pa[k] * np.exp(-((dt - tp[k] - 0.5e-6) / 0.2e-6) ** 2)
+        fb = 0.7 + pb[k] * np.exp(-((dt - tp[k] - 0.6e-6) / 0.2e-6) ** 2)
+        n = k + 1
+        vecs += [("en%d" % n, "voltage", np.where(after | (dt == 0), vdd, 0.0)),
+                 ("out%d" % n, "voltage", out), ("ready%d" % n, "voltage", ready),
+                 ("pre%d" % n, "voltage", pre), ("fa%d" % n, "voltage", fa),
+                 ("fb%d" % n, "voltage", fb)]
+        t1, t2 = t[-1] - 1e-6 - t_en, t[-1] - t_en
+        settled = 0.3 - 0.3 * tau[k] * (np.exp(-t1 / tau[k]) - np.exp(-t2 / tau[k])) / 1e-6
+        t_wake = tau[k] * np.log(0.3 / (0.3 - settled + 1e-3))
+        expect["t_wake"].append(t_wake)
+        expect["t_ready"].append(tr[k])
+        expect["ready_err"].append(abs(0.3 - 0.3 * np.exp(-tr[k] / tau[k]) - settled))
+        expect["ready_margin"].append(tr[k] - t_wake)
+        expect["fold_peak"].append(max(pa[k], pb[k]))
+        expect["t_pre"].append(tp[k])
+    write_raw(os.path.join(HERE, "wake_episodes.ngraw"), [("Transient Analysis", "real", vecs)])
+    with open(os.path.join(HERE, "wake_episodes.txt"), "w") as fh:
+        fh.write("vdd = %.6g\n" % vdd)
+        for k, te in enumerate(t_ens, 1):
+            fh.write("t_en%d = %.6e\n" % (k, te))
+    e = expect
+    save_json("wake_episodes.json", {
+        "cases": e,
+        "printed": {"t_wake_us": max(e["t_wake"]) * 1e6, "t_ready_us": max(e["t_ready"]) * 1e6,
+                    "ready_err_mv": max(e["ready_err"]) * 1e3,
+                    "ready_margin_us": min(e["ready_margin"]) * 1e6,
+                    "fold_peak_mv": max(e["fold_peak"]) * 1e3,
+                    "t_pre_us": max(e["t_pre"]) * 1e6,
+                    "wake_case": int(np.argmax(e["t_wake"])) + 1}})
+
+
 # ---- a synthetic bias bench ----
 
 def bias_case():
@@ -309,4 +362,5 @@ if __name__ == "__main__":
     settle_case()
     worst_offset_cases()
     wake_case()
+    wake_episodes_case()
     bias_case()
