@@ -8,7 +8,7 @@
 * Why not the plan's states (LG to VDD, VBNC to VDD, VBPC to VSS): with the fold cascodes on, LG at
 * VDD and O1 at VSS join through the fold nodes and the input pair (a path of on devices); and with
 * LG at VDD the off cascode-and-sink NMOS stack under it still leaked 96 nA at ff, 1.32 V, 85 C
-* (NMOS off current is about 8 nA/um there, PMOS about 0.1 nA/um).  See docs/failures.md.
+* (NMOS off current is about 8 nA/um there, PMOS about 0.1 nA/um).  See "Design failures", items 3 and 4.
 * Start: the generator also has a zero-current state (VBNC low, so the cascoded copy that makes VBP
 * carries nothing).  A self-stopping kick leaves it: while VBP's copy XKP carries less than VBN's copy
 * XKN, node k is low and XKK feeds VBNC; once the bias runs, XKP (0.25 uA) outweighs XKN (tens of
