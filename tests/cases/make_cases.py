@@ -204,19 +204,21 @@ def worst_offset_cases():
 
 # ---- a synthetic wake bench ----
 
-def wake_case():
-    t_en, vdd, t = 0.5e-6, 1.2, np.arange(0, 501) * 20e-9          # 0 .. 10 us
-    dt = t - t_en
-    after = dt > 0
+def _wake(t_ens, vdd, t):
+    """Vectors and expected per-case figures of a synthetic wake run; case k woken at t_ens[k]."""
     tau = [0.50e-6, 0.60e-6, 0.70e-6, 0.55e-6]     # out settling time constants
     tr = [4.20e-6, 4.50e-6, 4.80e-6, 4.40e-6]      # READY at t_en + tr (grid points)
     tp = [0.30e-6, 0.36e-6, 0.40e-6, 0.24e-6]      # PRE falls at t_en + tp (grid points)
     pa = [5e-3, 8e-3, 3e-3, 6e-3]                  # fold bumps after PRE
     pb = [4e-3, 9e-3, 2e-3, 7e-3]
-    vecs = [("time", "time", t), ("en", "voltage", np.where(after | (dt == 0), vdd, 0.0))]
+    vecs, ens = [], []
     expect = {"t_wake": [], "t_ready": [], "ready_err": [], "ready_margin": [],
               "fold_peak": [], "t_pre": []}
     for k in range(4):
+        t_en = t_ens[k]
+        dt = t - t_en
+        after = dt > 0
+        ens.append(np.where(after | (dt == 0), vdd, 0.0))
         out = np.where(after, 0.3 - 0.3 * np.exp(-dt / tau[k]), 0.0)
         # 40 ns edges centred on grid points, so vdd/2 is crossed exactly there.
         ready = vdd * np.clip((dt - tr[k]) / 40e-9 + 0.5, 0, 1)
@@ -239,18 +241,24 @@ def wake_case():
         expect["ready_margin"].append(tr[k] - t_wake)
         expect["fold_peak"].append(max(pa[k], pb[k]))
         expect["t_pre"].append(tp[k])
+    e = expect
+    printed = {"t_wake_us": max(e["t_wake"]) * 1e6, "t_ready_us": max(e["t_ready"]) * 1e6,
+               "ready_err_mv": max(e["ready_err"]) * 1e3,
+               "ready_margin_us": min(e["ready_margin"]) * 1e6,
+               "fold_peak_mv": max(e["fold_peak"]) * 1e3,
+               "t_pre_us": max(e["t_pre"]) * 1e6,
+               "wake_case": int(np.argmax(e["t_wake"])) + 1}
+    return vecs, ens, {"cases": e, "printed": printed}
+
+
+def wake_case():
+    t_en, vdd, t = 0.5e-6, 1.2, np.arange(0, 501) * 20e-9          # 0 .. 10 us
+    vecs, ens, answers = _wake([t_en] * 4, vdd, t)
+    vecs = [("time", "time", t), ("en", "voltage", ens[0])] + vecs
     write_raw(os.path.join(HERE, "wake.ngraw"), [("Transient Analysis", "real", vecs)])
     with open(os.path.join(HERE, "wake.txt"), "w") as fh:
         fh.write("t_en = %.6e\nvdd = %.6g\n" % (t_en, vdd))
-    e = expect
-    save_json("wake.json", {
-        "cases": e,
-        "printed": {"t_wake_us": max(e["t_wake"]) * 1e6, "t_ready_us": max(e["t_ready"]) * 1e6,
-                    "ready_err_mv": max(e["ready_err"]) * 1e3,
-                    "ready_margin_us": min(e["ready_margin"]) * 1e6,
-                    "fold_peak_mv": max(e["fold_peak"]) * 1e3,
-                    "t_pre_us": max(e["t_pre"]) * 1e6,
-                    "wake_case": int(np.argmax(e["t_wake"])) + 1}})
+    save_json("wake.json", answers)
 
 
 def wake_episodes_case():
@@ -258,51 +266,14 @@ def wake_episodes_case():
     cases 3 and 4 are woken 2 us after cases 1 and 2, with the same shapes as wake_case."""
     vdd, t = 1.2, np.arange(0, 501) * 20e-9                         # 0 .. 10 us
     t_ens = [0.5e-6, 0.5e-6, 2.5e-6, 2.5e-6]
-    tau = [0.50e-6, 0.60e-6, 0.70e-6, 0.55e-6]
-    tr = [4.20e-6, 4.50e-6, 4.80e-6, 4.40e-6]
-    tp = [0.30e-6, 0.36e-6, 0.40e-6, 0.24e-6]
-    pa = [5e-3, 8e-3, 3e-3, 6e-3]
-    pb = [4e-3, 9e-3, 2e-3, 7e-3]
-    vecs = [("time", "time", t)]
-    expect = {"t_wake": [], "t_ready": [], "ready_err": [], "ready_margin": [],
-              "fold_peak": [], "t_pre": []}
-    for k in range(4):
-        t_en = t_ens[k]
-        dt = t - t_en
-        after = dt > 0
-        out = np.where(after, 0.3 - 0.3 * np.exp(-dt / tau[k]), 0.0)
-        ready = vdd * np.clip((dt - tr[k]) / 40e-9 + 0.5, 0, 1)
-        pre = vdd * np.clip(0.5 - (dt - tp[k]) / 40e-9, 0, 1)
-        fa = 0.5 + pa[k] * np.exp(-((dt - tp[k] - 0.5e-6) / 0.2e-6) ** 2)
-        fb = 0.7 + pb[k] * np.exp(-((dt - tp[k] - 0.6e-6) / 0.2e-6) ** 2)
-        n = k + 1
-        vecs += [("en%d" % n, "voltage", np.where(after | (dt == 0), vdd, 0.0)),
-                 ("out%d" % n, "voltage", out), ("ready%d" % n, "voltage", ready),
-                 ("pre%d" % n, "voltage", pre), ("fa%d" % n, "voltage", fa),
-                 ("fb%d" % n, "voltage", fb)]
-        t1, t2 = t[-1] - 1e-6 - t_en, t[-1] - t_en
-        settled = 0.3 - 0.3 * tau[k] * (np.exp(-t1 / tau[k]) - np.exp(-t2 / tau[k])) / 1e-6
-        t_wake = tau[k] * np.log(0.3 / (0.3 - settled + 1e-3))
-        expect["t_wake"].append(t_wake)
-        expect["t_ready"].append(tr[k])
-        expect["ready_err"].append(abs(0.3 - 0.3 * np.exp(-tr[k] / tau[k]) - settled))
-        expect["ready_margin"].append(tr[k] - t_wake)
-        expect["fold_peak"].append(max(pa[k], pb[k]))
-        expect["t_pre"].append(tp[k])
+    vecs, ens, answers = _wake(t_ens, vdd, t)
+    vecs = [("time", "time", t)] + [("en%d" % (k + 1), "voltage", e) for k, e in enumerate(ens)] + vecs
     write_raw(os.path.join(HERE, "wake_episodes.ngraw"), [("Transient Analysis", "real", vecs)])
     with open(os.path.join(HERE, "wake_episodes.txt"), "w") as fh:
         fh.write("vdd = %.6g\n" % vdd)
         for k, te in enumerate(t_ens, 1):
             fh.write("t_en%d = %.6e\n" % (k, te))
-    e = expect
-    save_json("wake_episodes.json", {
-        "cases": e,
-        "printed": {"t_wake_us": max(e["t_wake"]) * 1e6, "t_ready_us": max(e["t_ready"]) * 1e6,
-                    "ready_err_mv": max(e["ready_err"]) * 1e3,
-                    "ready_margin_us": min(e["ready_margin"]) * 1e6,
-                    "fold_peak_mv": max(e["fold_peak"]) * 1e3,
-                    "t_pre_us": max(e["t_pre"]) * 1e6,
-                    "wake_case": int(np.argmax(e["t_wake"])) + 1}})
+    save_json("wake_episodes.json", answers)
 
 
 # ---- a synthetic bias bench ----
