@@ -17,5 +17,5 @@ XMCB O1 VBNC fb VSS    sg13_lv_nmos w=20u l=1u ng=4    ; its pair
 XMLA xpa LG VDD VDD    sg13_lv_pmos w=18u l=2u ng=18   ; 2.25 uA at 0.0625 uA/sq (IC about 0.4), 36 um2 for matching and flicker noise
 XMLB xpb LG VDD VDD    sg13_lv_pmos w=18u l=2u ng=18   ; its pair
 XMPA LG VBPC xpa VDD   sg13_lv_pmos w=10u l=0.5u ng=2  ; reference-side cascode, 0.11 uA/sq; a small gate so VBPC settles fast
-XMPB O1 VBPC xpb VDD   sg13_lv_pmos w=10u l=0.5u ng=2  ; output-side cascode
+XMPB O1 VBPC xpb VDD   sg13_lv_pmos w=10u l=0.5u ng=2  ; output-side cascode, as XMPA
 .ends kavs_fc

@@ -17,9 +17,9 @@
 * PRE=1: O1 to VPRE (the stage-2 driver's replica VGS), so stage 2 starts at its quiescent point.
 .subckt kavs_pd VDD VSS EN PRE IBIAS VBP VBPC VBN VBNC LG O1 VPRE
 * local inverter: two stacked NMOS, so the off NMOS under its high output leaks little
-XIP  ENB EN VDD VDD   sg13_lv_pmos w=0.3u l=0.5u
-XIN1 ENB EN ni VSS    sg13_lv_nmos w=0.3u l=1u
-XIN2 ni EN VSS VSS    sg13_lv_nmos w=0.3u l=1u
+XIP  ENB EN VDD VDD   sg13_lv_pmos w=0.3u l=0.5u     ; drives only switch gates: small
+XIN1 ENB EN ni VSS    sg13_lv_nmos w=0.3u l=1u       ; long and stacked: leaks little under ENB = VDD in sleep
+XIN2 ni EN VSS VSS    sg13_lv_nmos w=0.3u l=1u       ; its stack partner
 * EN=0 parking; 0.5u/0.5u switches: on-resistance far below the nodes' own impedance
 XSBP VBP  EN  VDD VDD sg13_lv_pmos w=0.5u l=0.5u     ; tail, stage-2 load, generator sources off
 XSPC VBPC EN  VDD VDD sg13_lv_pmos w=0.5u l=0.5u     ; load cascodes off
@@ -29,7 +29,7 @@ XSIB IBIAS ENB VSS VSS sg13_lv_nmos w=0.5u l=0.5u    ; reference diode off, the 
 XSO1 O1   ENB VSS VSS sg13_lv_nmos w=0.5u l=0.5u     ; driver off, OUT high-impedance
 XSNC VBNC ENB VSS VSS sg13_lv_nmos w=0.5u l=0.5u     ; fold cascodes off (no sleep path through the pair)
 * start kick (see above); k parked high while EN=0, so the kick is off in sleep
-XKS  k    EN   VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XKS  k    EN   VDD VDD sg13_lv_pmos w=0.3u l=0.5u    ; parks k at VDD in sleep; only gates load it
 XKP  k    VBP  VDD VDD sg13_lv_pmos w=1u l=2u        ; one PMOS unit: 0.25 uA once the bias runs
 XKN  k    VBN  VSS VSS sg13_lv_nmos w=0.5u l=8u      ; 1/16 of an NMOS unit, long for little sleep leakage
 XKK  VBNC k    VDD VDD sg13_lv_pmos w=0.15u l=4u     ; the kick, a few uA into VBNC
