@@ -11,8 +11,8 @@
 * (NMOS off current is about 8 nA/um there, PMOS about 0.1 nA/um).  See "Design failures", items 3 and 4.
 * Start: the generator also has a zero-current state (VBNC low, so the cascoded copy that makes VBP
 * carries nothing).  A self-stopping kick leaves it: while VBP's copy XKP carries less than VBN's copy
-* XKN, node k is low and XKK feeds VBNC; once the bias runs, XKP (0.25 uA) outweighs XKN (tens of
-* nA) and k rises to VDD, shutting the kick.  In the dead state VBN is high (IBIAS has nowhere to go),
+* XKN, node k is low and XKK feeds VBNC; once the bias runs, XKP (0.25 uA) outweighs XKN (42 to 46
+* nA) and k sits within 10 mV of VDD, shutting the kick (under 20 pA).  In the dead state VBN is high (IBIAS has nowhere to go),
 * so the kick cannot stop there.  No PRE timing is involved.
 * PRE=1: O1 to VPRE (the stage-2 driver's replica VGS), so stage 2 starts at its quiescent point.
 .subckt kavs_pd VDD VSS EN PRE IBIAS VBP VBPC VBN VBNC LG O1 VPRE
@@ -32,7 +32,7 @@ XSNC VBNC ENB VSS VSS sg13_lv_nmos w=0.5u l=0.5u     ; fold cascodes off (no sle
 XKS  k    EN   VDD VDD sg13_lv_pmos w=0.3u l=0.5u    ; parks k at VDD in sleep; only gates load it
 XKP  k    VBP  VDD VDD sg13_lv_pmos w=1u l=2u        ; one PMOS unit: 0.25 uA once the bias runs
 XKN  k    VBN  VSS VSS sg13_lv_nmos w=0.5u l=8u      ; 1/16 of an NMOS unit, long for little sleep leakage
-XKK  VBNC k    VDD VDD sg13_lv_pmos w=0.15u l=4u     ; the kick, a few uA into VBNC
+XKK  VBNC k    VDD VDD sg13_lv_pmos w=0.15u l=4u     ; the kick: 1.1 to 2.6 uA into VBNC at 0.3 V over the corners, so VBNC does not overshoot far
 * PRE=1 (only while EN=1: the sequencer clears PRE with EN)
 XPRE O1   PRE  VPRE VSS sg13_lv_nmos w=1u l=0.13u    ; precharge O1 (and Cc through Rz) to VPRE
 .ends kavs_pd

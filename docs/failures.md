@@ -64,3 +64,9 @@ Each failure met while building the first cut, with its cause and its fix.  Figu
 
 12. **ivlng runs one sequencer in one ngspice process** (a second d_cosim instance crashed ngspice),
     so the wake bench's four cases share one kavs_seq in two episodes of one transient.
+
+13. **A planted fault stopped applying** (the first clean-clone run of .ci/run): a comment edit in
+    kavs_bias changed the lines around the reference diode, so the fault's patch no longer matched
+    and the faults check failed with an error.  Fix: the patch regenerated against the current file;
+    a patch's context lines follow the block's comments, so any edit there needs the patch checked
+    (`patch -p1 --dry-run`), which the faults check does in every run.
