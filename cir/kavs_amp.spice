@@ -1,10 +1,30 @@
-* kavs_amp: the kavsleepamp analog macro: core, second stage, power-down.
-* Ports: VDD VSS IBIAS INP INN OUT EN PRE
+*------------------------------------------------------------------------------
+* kavs_amp.spice  -  the analog macro: core, second stage, power-down
+*------------------------------------------------------------------------------
 .include kavs_core.spice
 .include kavs_cs.spice
 .include kavs_pd.spice
 .subckt kavs_amp VDD VSS IBIAS INP INN OUT EN PRE
+
 XC  VDD VSS IBIAS INP INN O1 VBP VBPC VBN VBNC VPRE LG kavs_core
 XS  VDD VSS O1 OUT VBP kavs_cs
 XP  VDD VSS EN PRE IBIAS VBP VBPC VBN VBNC LG O1 VPRE kavs_pd
+XW  VSS O1 VBP VBPC VBN VBNC LG VPRE IBIAS INP INN kavs_wires
+
 .ends kavs_amp
+
+* wire loads between blocks: estimates, each for the metal2 length it assumes
+* (about 0.1 fF/um); the core's own nets get theirs from extraction.  A subcircuit
+* of its own, so that a bench can build the macro at deck level and probe the core.
+.subckt kavs_wires VSS O1 VBP VBPC VBN VBNC LG VPRE IBIAS INP INN
+CWO1  O1    VSS  10f   ; estimate, 100 um: core edge to the driver and the PRE switch
+CWBP  VBP   VSS  10f   ; estimate, 100 um: to the stage-2 load and the parking switch
+CWBPC VBPC  VSS  5f    ; estimate, 50 um: to the parking switch
+CWBN  VBN   VSS  5f    ; estimate, 50 um: to the parking switch and the kick
+CWBNC VBNC  VSS  5f    ; estimate, 50 um: to the parking switch and the kick
+CWLG  LG    VSS  5f    ; estimate, 50 um: to the parking switch
+CWPRE VPRE  VSS  5f    ; estimate, 50 um: to the PRE switch
+CWIB  IBIAS VSS  5f    ; estimate, 50 um: to the parking switch and the kick
+CWIP  INP   VSS  10f   ; estimate, 100 um: macro pin to the pair
+CWIN  INN   VSS  10f   ; estimate, 100 um: macro pin to the pair
+.ends kavs_wires

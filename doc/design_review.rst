@@ -1,25 +1,242 @@
-Design review: cases of the second review of the plan
-=====================================================
+Design review table of kavsleepamp
+==================================
 
-Cases found by reading the plan and the specification, each checked here by the shortest
-simulation that shows it, with what was done.  Only cases that held for the plan are entered.
+Every finding of the project's design reviews, each with its severity, what was built or why nothing
+was, the test or run that covers it, and its status now.  The reviews: the review of the plan
+(DR-1 to DR-11, "kavsleepamp: design review of the plan"), the second review of the plan (case 1
+below), the review of the first cut (FC-1 to FC-9, "Review of the first cut") and the review of the
+planned bias-generator change (RV-1 to RV-10, section 4).  Severity: S serious, M minor, L low; the
+plan's reviews used O (ordinary operation), L (limits and mode changes) and B (budgets).
 
-Case 1: a sleeping buffer with OUT low joins VDD to VSS through the input pair
-------------------------------------------------------------------------------
+Figures named "extracted" come from ``signoff sim`` runs of 2026-12-25 on the macro with the drawn
+core's extracted netlist (the other blocks schematic, with estimated wire loads); "schematic" from
+the same runs with ``--schematic``; "review" from the reviewer's scripts (section 4).  The last full
+sign-off run, which README's results tables name, holds every row's figure at every corner.
 
-The plan parks LG and the NMOS cascode gate VBNC at VDD and O1 at VSS.  The reference-side NMOS
-cascode is then on with its drain at VDD, so its fold node rises to about a threshold below VDD;
-with the inputs at 0.3 V both PMOS inputs conduct, from that fold node through the tail node to the
-other fold node, whose cascode is also on and ends at O1, held at VSS.  The off tail and sinks are
-not in the path.  A buffer that sleeps with OUT near VDD cuts it at INN; one that sleeps with OUT
-low does not.
+1. Review of the plan
+---------------------
 
-Checked: the supply bench at ff, 1.32 V, 85 C, on a copy of the macro with the plan's states
-(LG and VBNC to VDD, VBPC to VSS), drew 92.8 uA with OUT held at 0 V, 82.4 uA at 0.3 V and
-1.87 uA at VDD, against 100 nA.  The case held.
+.. list-table::
+   :header-rows: 1
+   :widths: 14 6 30 25 25
 
-Done: the power-down network parks VBNC at VSS (fold cascodes off), LG at VSS and VBPC at VDD (the
-load's lower devices on behind off cascodes), so no drain of the fold sees VDD; the bias starts from
-a self-stopping kick instead of parked-on cascodes.  The supply bench measures the disabled current
-as a buffer with OUT held at 0 V, 0.3 V and VDD (INP at 0.3 V) and at 0 V and VDD (INP at 0 V), and
-the specification's disabled-current row judges the worst: 76.6 nA.
+   * - finding
+     - sev.
+     - fix, or reason for none
+     - test or run
+     - status now
+   * - DR-1 margin = VDsat + UT ln K
+     - O, B
+     - VBNC and VBPC from a replica lower device near its knee under a weak-inversion step (FC-3)
+     - bias bench, rows bias_margin_n, bias_margin_p (five corners), bias_margin_n_mc,
+       bias_margin_p_mc (10 fixed-seed samples); core bench, locked row core_margin
+     - met: n 65 to 111 mV, p 67 to 98 mV (extracted); core_margin 65 to 89 mV (extracted)
+   * - DR-2 the extracted core never simulated
+     - O
+     - kavs_core is the listed cell with its layout key in the models configuration; decks
+       include kavs_amp only
+     - every row of kavsleepamp.toml; report's kavs_core wiring figure
+     - done: every row runs on the extracted core
+   * - DR-3 the core's row on an extracted netlist
+     - O
+     - benches read node voltages only; the probed inner nets are labelled in the layout; the
+       benches build the macro at deck level where they probe the core (signoff renames a
+       probe only under a deck-level instance of the drawn cell)
+     - kavs_core.toml, bench core, row core_margin
+     - met at five corners
+   * - DR-4 signed offset
+     - O, L
+     - tb/offset.spice prints vos_mv signed, as_printed in the configuration
+     - row offset (sigma of 50 samples); pytest test_offset_signed_sigma
+     - met: 1.44 mV (schematic mismatch run)
+   * - DR-5 sinks >= tail
+     - O
+     - 4 uA sinks against a 3.5 uA tail
+     - row fold_peak (wake bench)
+     - met: 48 to 59 mV (extracted, three corners)
+   * - DR-6 the slow-hot corner
+     - L
+     - five locked corners
+     - ugb and wake at ss_1p08V_85C
+     - met
+   * - DR-7 four wake cases
+     - L
+     - tb/wake.spice: OUT from 0 V and VDD, EN 10 ns after and before a CLK edge, each case its
+       own sequencer (FC-6)
+     - row wake at five corners
+     - met: at most 3.45 us (extracted, ss, -40 C)
+   * - DR-8 READY before OUT settles
+     - L
+     - N_RDY = 5 from the worst case
+     - rows ready_err, ready_margin; planted sequencer slip ready_one_early
+     - met: READY at least 0.58 us after OUT is within 1 mV (extracted, ss, -40 C)
+   * - DR-9 bias start with parked gates
+     - L
+     - a self-stopping kick (kavs_pd) fires at EN; a MOS capacitor on IBIAS
+     - rows bias_ibias, bias_start, startup; supply_off
+     - met: IBIAS at most 0.92 V
+   * - DR-10 phase margin with the gm2 that O1 allows
+     - B
+     - Rz 36 kohm (rppd), Cc 4.5 pF (cap_cmim)
+     - ac bench, row phase_margin; ``make rz-sweep`` ("Rz sweep (design review DR-10)")
+     - met: at least 63.7 deg (extracted, ff, 85 C)
+   * - DR-11 bias start within 1.5 us
+     - B
+     - the kick; N_PRE = 2; XCPC on VBPC ("Design failures", 15, 16, 19)
+     - row bias_start
+     - met: at most 1.47 us (extracted, ss, -40 C), little margin
+
+2. Second review of the plan
+----------------------------
+
+Case 1: a sleeping buffer with OUT low joins VDD to VSS through the input pair (S).  The plan parked
+LG and VBNC at VDD and O1 at VSS; a buffer sleeping with OUT low drew 92.8 uA at ff, 1.32 V, 85 C on a
+copy with the plan's states.  Fix: VBNC and LG park at VSS, VBPC at VDD ("Design failures", 3 and
+4).  Test: the supply bench holds OUT at 0 V, 0.3 V and VDD with INP at 0.3 V and 0 V; the locked
+row supply_off judges the worst.  Status: met, 67.1 nA at ff, 1.32 V, 85 C (extracted).
+
+3. Review of the first cut
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 6 30 25 25
+
+   * - finding
+     - sev.
+     - fix, or reason for none
+     - test or run
+     - status now
+   * - FC-1 reference cascodes in triode
+     - S
+     - a source follower lifts the reference's top one VGS above VBN (0.5u/8u at 4 uA/sq);
+       cascodes 1 um long; the p side's loads in strong inversion
+     - rows bias_ref_match (at most 10 mV), bias_ref_casc_n, bias_ref_casc_p (each at least
+       0 mV above its knee)
+     - n side met: the reference cascode 171 mV or more above its knee (schematic).  bias_ref_match 3.2 to
+       9.4 mV, but 16.7 mV at ff, 1.32 V, 85 C; bias_ref_casc_p below its knee at four corners;
+       both open in signoff/pending ("Design failures", 21 and 22; RV-6)
+   * - FC-2 the O1 window at 85 C
+     - S
+     - V_x,p near the load's knee; the driver 8u/8u at 8 uA/sq (long for its output resistance)
+     - ac bench: row gain_buf (at least 75 dB), casc_n_mv and casc_p_mv printed
+     - met: gain_buf 77.7 dB or more (schematic); casc_p_mv below its knee at ss (gain holds)
+   * - FC-3 the margin from two weak-inversion devices
+     - S
+     - n side: diode at K = 20 on a replica sink at 75%; p side: a weak-inversion step (K = 16)
+       plus an rppd drop on a replica load at 80% (a pure step cannot reach the strong-inversion
+       load's knee, "Design failures", 23)
+     - bias bench: margins at five corners, margin_ratio_n and margin_ratio_p (85 C over -40 C)
+     - n ratio 1.29 at ss, 1.38 at ff, p ratio 1.07 and 1.26 (PTAT reads 1.54): the n side grows
+       with temperature, the p side mostly does not (its rppd part is flat)
+   * - FC-4 noise 112 nV/rtHz
+     - M
+     - sinks and loads as sized for offset and headroom; stretch row
+     - noise bench; each device's share in noise_devices.txt
+     - 109 nV/rtHz (stretch, missed): pair 49.5%, sinks 39.8%, loads 10.5% (schematic)
+   * - FC-5 estimated wire loads
+     - S
+     - a capacitor on every net of kavs_cs and kavs_pd and on kavs_amp's nets between blocks
+       (kavs_wires), each marked with its assumed length; the core's from extraction
+     - every row
+     - done
+   * - FC-6 ideal sources and gating
+     - S
+     - tb/drive.inc: EN and PRE through kit-device inverters, INP through 10 kohm; the wake bench
+       holds four sequencers in one Icarus wrapper (tb/kavs_seq4.sv) behind one input and one
+       output vector
+     - wake, supply, bias benches at every corner
+     - done
+   * - FC-7 the main function unguarded
+     - S
+     - wake prints out_err_mv
+     - locked rows buffer_tt, buffer; startup on bias.t_bias_us
+     - met: 0.37 mV at tt, at most 1.02 mV (extracted)
+   * - FC-8 a missing bias input, READY rises
+     - M
+     - the bias-present flag comes with the sequencer's bench and flow (third issue)
+     - none yet
+     - open: signoff/pending, bias_ok
+   * - FC-9 comments that contradict the design
+     - M
+     - comments corrected; house banners on every source file; one documents folder, doc/
+     - read at this review
+     - done
+
+4. Review of the planned bias-generator change
+----------------------------------------------
+
+One reviewer, given only the specification and the planned change (the netlists as they stood
+before sizing), worked worst corners in simulation with its own scripts (17 corners: the five and
+twelve crossings).  Its findings, and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 6 30 25 25
+
+   * - finding
+     - sev.
+     - fix, or reason for none
+     - test or run
+     - status now
+   * - RV-1 sleep current 160 nA
+     - S
+     - follower 0.5u/8u, NMOS switches 0.3u/0.3u, load cascodes narrower, loads 20 um2, copies'
+       cascodes 1 um long ("Design failures", 17)
+     - row supply_off
+     - met: 67.1 nA (extracted, ff, 1.32 V, 85 C)
+   * - RV-2 O1 leaves its window at ss, 85 C (73.8 dB)
+     - M
+     - the long driver (FC-2)
+     - row gain_buf
+     - met
+   * - RV-3 reference cascode in triode at ff, 85 C
+     - M
+     - the follower at 4 uA/sq (its reviewer's own what-if)
+     - row bias_ref_casc_n
+     - met: 171 mV or more above its knee (schematic)
+   * - RV-4 the VBPC copy's cascode in triode at 1.08 V
+     - M
+     - none: removing it made VBPC follow VDD (p margin 40 mV at ss, -40 C, 100 mV at 1.32 V);
+       in triode at 1.08 V the cascode only stops cascoding, and the margin it sets is measured
+     - rows bias_margin_p, bias_margin_p_mc
+     - accepted; margins met
+   * - RV-5 p margin below 50 mV with fast resistors at cold
+     - M
+     - none beyond the step's K = 16: the rppd drop follows the resistor corner
+     - ``make crossings`` (doc/crossings.md)
+     - open: 49.6 mV at ss, 1.08 V, -40 C with fast resistors (schematic); signoff/pending
+   * - RV-6 load-side reference cascode in triode at ff, 85 C
+     - M
+     - analysis ("Design failures", 21): VSG(load) - V_x,p is about |VT| - 0.14 V - the margin,
+       and the gds-rule knee hardly moves with density, so no density closes both ss, 85 C (the
+       NMOS cascode under LG) and ff, 85 C; a follower lift has no room at 1.08 V
+     - row bias_ref_casc_p
+     - open: signoff/pending, best figure
+   * - RV-7 reference match 12.4 mV at tt
+     - L
+     - cascodes 1 um long; the remaining mismatch at ff, 85 C is the cascodes' output
+       conductance, not DIBL ("Design failures", 22)
+     - row bias_ref_match
+     - met at tt (4.9 mV); open at ff, 85 C (16.7 mV)
+   * - RV-8 the kick does not fire when the bias arrives late at ff, 85 C
+     - L
+     - k parked low in sleep, the VBN copy that holds it low 1/130 of a unit
+     - review scripts rerun on the final netlists: bias 9 us after EN, five corners
+     - held: each corner reaches its operating point, the kick ends at 0 nA
+   * - RV-9 the bias fixture cannot follow a supply ramp
+     - L
+     - tb/ibias.inc's diode supply copies VDD
+     - review scripts, VDD ramp 0 to 1.08 V over 100 us, five corners
+     - held: each corner reaches its 1.08 V operating point
+   * - RV-10 VBL and VPRE not parked in sleep
+     - L
+     - none: each is a diode node inside the generator, held within a threshold of its rail by
+       its own diode, and gates only generator devices whose branches are off
+     - supply bench (sleep current), review scripts (no second state)
+     - accepted
+
+Also rerun on the final netlists with the reviewer's scripts (schematic, five corners): start from
+EN, EN glitched low for 40 ns, 13 forced starting states as transients and as ``.nodeset``
+solutions: every case reaches the one operating point of its corner (same VBNC, OUT and supply
+current), and the kick's current ends at 0 nA.

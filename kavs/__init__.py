@@ -1,1 +1,4 @@
-"""kavsleepamp measuring code: raw-file reader, measurements, bench post scripts."""
+#------------------------------------------------------------------------------
+# __init__.py  -  the benches' measuring code
+#------------------------------------------------------------------------------
+"""Measuring code of the kavsleepamp benches."""

@@ -1,8 +1,7 @@
-"""Measurements on simulated waveforms and responses.
-
-Plain functions on numpy arrays. Each raises MeasureError (a ValueError) when
-its figure cannot be taken, never returns a placeholder.
-"""
+#------------------------------------------------------------------------------
+# measure.py  -  figures from simulated waveforms and responses
+#------------------------------------------------------------------------------
+"""Measurements on simulated waveforms and responses, as plain functions on numpy arrays."""
 
 import math
 
@@ -15,7 +14,10 @@ __all__ = [
 
 
 class MeasureError(ValueError):
-    """A figure that cannot be measured from the data given."""
+    """A figure that cannot be measured from the data given.
+
+    Every function here raises it rather than return a placeholder.
+    """
 
 
 def _real(x, what):
@@ -276,9 +278,10 @@ def knee_gds(vds, i, v_sat=0.5, ratio=2.0):
     which gds stays at or below `ratio` x gds(v_sat), interpolated linearly
     between samples: where the lower device of a cascode has come within a
     factor `ratio` of its saturated output resistance.  Used in place of
-    knee() for the bias bench: a weak-inversion sg13_lv device's saturated
-    current keeps bending up with VDS (DIBL), so a line fitted at 0.4..0.6 V
-    put the 2% point at about 0.19 V whatever the temperature.
+    knee() for the ac, bias and core benches: a weak-inversion sg13_lv
+    device's saturated current keeps bending up with VDS (DIBL), so a line
+    fitted at 0.4..0.6 V put the 2% point at about 0.19 V whatever the
+    temperature.
     Raises if gds(v_sat) is not positive, v_sat is outside the sweep, gds is
     already within the bound at the lowest VDS swept, or never gets there.
     """

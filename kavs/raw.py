@@ -1,16 +1,7 @@
-"""Reader for ngspice raw files, binary ("Binary:") and ASCII ("Values:").
-
-A raw file holds one or more plots (ngspice appends a plot per `write` when
-`set appendwrite` is on). Each plot is a header of "Key: value" lines, a
-"Variables:" table of `index name type [params]` lines, then the data.
-
-The reader refuses rather than guesses: an empty file, a missing header
-field, a bad variable table, fewer points than "No. Points", a partial record,
-a non-numeric value or trailing bytes that are not a further plot all raise
-RawError. One truncation cannot be seen in the file itself: a cut exactly at
-the end of a plot leaves a shorter but well-formed file, so callers check that
-the plots they need are there (kavs.post does).
-"""
+#------------------------------------------------------------------------------
+# raw.py  -  reader for ngspice raw files, binary and ASCII
+#------------------------------------------------------------------------------
+"""Reader for ngspice raw files, binary ("Binary:") and ASCII ("Values:")."""
 
 import re
 
@@ -98,8 +89,13 @@ class Plot:
 def read_raw(path, allow_nonfinite=False):
     """Read every plot of the ngspice raw file at `path`; a list of Plot.
 
-    Values that are NaN or infinite are refused unless allow_nonfinite:
-    a diverged simulation must not reach a measurement as a number.
+    Refuses rather than guesses: an empty file, a missing header field, a bad
+    variable table, fewer points than "No. Points", a partial record, a
+    non-numeric value or trailing bytes that are not a further plot raise
+    RawError; so do NaN and infinite values unless allow_nonfinite (a diverged
+    simulation must not reach a measurement as a number).  A cut exactly at
+    the end of a plot leaves a shorter but well-formed file: callers check
+    that the plots they need are there (kavs.post does).
     """
     with open(path, "rb") as fh:
         data = fh.read()
@@ -131,6 +127,9 @@ def _line(data, pos):
 
 
 def _read_plot(data, pos, allow_nonfinite):
+    """One plot from pos: a header of "Key: value" lines, a "Variables:" table
+    of `index name type [params]` lines, then the data; the Plot and the next
+    pos.  ngspice appends a plot per `write` when `set appendwrite` is on."""
     header = {}
     while True:
         if pos >= len(data):

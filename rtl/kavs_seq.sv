@@ -1,19 +1,10 @@
-// kavs_seq: wake-up sequencer of the kavsleepamp op amp macro.
-//
+//------------------------------------------------------------------------------
+// kavs_seq.sv  -  wake-up sequencer: PRE and READY from EN
+//------------------------------------------------------------------------------
 // EN drives the analog macro directly; this block only makes PRE and READY.
-//   PRE   rises with EN (combinational, no clock) and falls N_PRE clock
-//         cycles after the 2-flop-synchronised EN goes high.
-//   READY rises N_RDY clock cycles after PRE falls.
-//   EN low or rst_n low clears every flop asynchronously, so PRE and READY
-//   drop at once, not at the next clock.
-//
 // Clock edges counted from EN's rise (an edge that coincides with it counted
 // as the first): PRE falls on edge N_PRE+2, or N_PRE+3 when EN lands inside
 // the first flop's capture window; READY rises N_RDY edges later.
-//
-// The default parameter values are the product's (see the parameters); other
-// counts may be passed at compile time
-// (iverilog -P kavs_seq.N_PRE=... -P kavs_seq.N_RDY=...).
 
 `timescale 1ns/1ps
 
@@ -23,6 +14,7 @@ module kavs_seq #(
     // (EN just before a clock edge: 3 periods, 1.5 us, with N_PRE = 2) ends after it, with
     // room; OUT is within 1 mV about 0.7 us after PRE falls, so READY, 5 cycles (2.5 us)
     // later, has more than a microsecond in hand.
+    // Other counts only at compile time: iverilog -P kavs_seq.N_PRE=... (mk/seq.mk).
     parameter integer N_PRE = 2,  // clock cycles of PRE after synchronised EN
     parameter integer N_RDY = 5   // clock cycles from PRE's fall to READY
 ) (
@@ -69,10 +61,11 @@ module kavs_seq #(
             if (cnt == RDY_LAST) rdy      <= 1'b1;
         end
 
-    // PRE: one AND of clr_n and a flop output.  pre_done is 0 whenever clr_n
-    // rises (it was cleared while clr_n was low), so the rise is clean; it
-    // falls on a clock edge as pre_done sets; when clr_n falls, it reaches
-    // the AND directly, while the clear must first go through the flop.
+    // PRE: one AND of clr_n and a flop output, so it rises with EN, no clock.
+    // pre_done is 0 whenever clr_n rises (it was cleared while clr_n was low),
+    // so the rise is clean; it falls on a clock edge as pre_done sets; when
+    // clr_n falls, it reaches the AND directly, while the clear must first go
+    // through the flop.
     assign pre   = clr_n & ~pre_done;
     assign ready = rdy;
 

@@ -1,22 +1,10 @@
-// kavs_seq_tb: self-checking bench of the wake-up sequencer kavs_seq, for
-// Icarus Verilog (iverilog -g2012).  Fixed seed.  Prints exactly two final
-// lines:
-//   failures = N         checks that failed (including a bench that did not
-//                        exercise what it must, or ran into its time limit)
-//   unknown_outputs = N  PRE or READY seen as X/Z at a sampled time after
-//                        rst_n was first released, or while EN is low after
-//                        reset was first asserted
-//
-// Bound checked for PRE's fall.  Clock rising edges are counted from the
-// start (EN rising with rst_n high, or rst_n rising with EN high; an edge at
-// the same time as the start counts as edge 1).  The synchroniser takes 2
-// edges, so PRE falls on edge N_PRE+2; when the start lands on a clock edge
-// the first flop may or may not capture it (in silicon: metastability), so
-// PRE falls on edge N_PRE+2 or N_PRE+3.  In time: between (N_PRE+1) and
-// (N_PRE+2) clock periods after the start.  READY rises exactly N_RDY edges
-// after the edge on which PRE fell.  Both change only on a clock edge.
-// PRE rises in the same time step as the start; EN or rst_n low clears PRE
-// and READY in the same time step (checked 1 ps later, no clock edge between).
+//------------------------------------------------------------------------------
+// kavs_seq_tb.sv  -  self-checking bench of kavs_seq, for Icarus
+//------------------------------------------------------------------------------
+// Fixed seed.  Its last two lines are the figures:
+//   failures = N         checks failed, a case not exercised, or the time limit
+//   unknown_outputs = N  PRE or READY X/Z when sampled after rst_n's first
+//                        release, or with EN low after reset was first asserted
 
 `timescale 1ns/1ps
 
@@ -113,7 +101,11 @@ module kavs_seq_tb;
         if (ready !== 1'b0) fail("READY not cleared at once by EN or rst_n low");
     end
 
-    // Every rising clock edge: advance the model and compare.
+    // Every rising clock edge: advance the model and compare.  Edges count from
+    // the start (EN up with rst_n high, or rst_n up with EN high), an edge at the
+    // start as edge 1.  PRE falls on edge N_PRE+2 (two synchroniser flops), or
+    // N_PRE+3 when the start lands on an edge the first flop misses (in silicon,
+    // metastability); READY rises exactly N_RDY edges after.
     always @(posedge clk) begin : edge_check
         realtime te;
         te = $realtime;

@@ -1,16 +1,20 @@
-* kavsleepamp noise bench: input-referred noise of the open-loop amplifier, OUT held at VDD/2 by
-* a DC servo as in the ac bench, 5 pF load; .noise from INP.  Prints en_10k_nv (nV/rtHz at 10 kHz),
-* en_1k_nv; each device's output noise density at 10 kHz goes to noise_devices.txt in the run folder.
-* No KLU here: it breaks .noise.
+* kavsleepamp noise bench
+*------------------------------------------------------------------------------
+* noise.spice  -  input-referred noise of the open-loop amplifier
+*------------------------------------------------------------------------------
+* Leave KLU off in this deck: it breaks .noise.
 .include ../cir/kavs_amp.spice
 .include ibias.inc
 VDD vdd 0 {vdd}
 VCM cm 0 0.3
 EMID mid 0 vdd 0 0.5
+
+* DUT: open loop, 5 pF; INP = 0.3 V + AC, the noise input
 VINP inp cm DC 0 AC 1
 XI1 vdd ib ibias_fix
 X1  vdd 0 ib inp inn out vdd 0 kavs_amp
 CL  out 0 5p
+* DC servo on INN: holds OUT at VDD/2, as in the ac bench
 GINT 0 s out mid 1e-9
 CINT s 0 1
 RINT s 0 1e15
@@ -18,8 +22,9 @@ ESRV inn cm s 0 1
 .control
 set num_threads=1
 op
-* one point at 1 kHz, then one at 10 kHz; with pts_per_summary = 1 the noise1 plot also holds
-* each device's own output noise density (10 kHz run), written to noise_devices.txt
+* en_1k_nv, en_10k_nv in nV/rtHz, one point each; with pts_per_summary = 1
+* the 10 kHz run's plot also holds each device's output noise density,
+* written to noise_devices.txt in the run folder
 noise v(out) VINP lin 1 1k 1k 1
 let en_1k_nv = inoise_spectrum*1e9
 if en_1k_nv <= 0

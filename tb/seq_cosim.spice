@@ -1,15 +1,12 @@
-kavs_seq in ngspice: the sequencer's RTL co-simulated with Icarus through XSPICE d_cosim
-
-* Needs build/seq/kavs_seq.vvp (make seq).  The vvp is opened when the
-* transient starts, by a path relative to the current folder; the .control
-* section first changes to the project root, so the deck runs from any
-* folder.  The root is this deck's folder's parent unless given on the
-* command line:  ngspice -D seq_root=/path/to/root -b tb/seq_cosim.spice
-* ngspice 45 lowercases the strings of a .model card, so the vvp path there
-* must be lower case; the root given to cd keeps its case.
-*
-* Prints "name = number" lines; a measurement that fails prints no number,
-* counts in cosim_failures and makes ngspice exit with status 1.
+* kavsleepamp sequencer co-simulation bench
+*------------------------------------------------------------------------------
+* seq_cosim.spice  -  kavs_seq's RTL in ngspice, Icarus through d_cosim
+*------------------------------------------------------------------------------
+* Needs build/seq/kavs_seq.vvp (make seq).  Runs from any folder: .control
+* changes to the project root (this deck's folder's parent, or
+* ngspice -D seq_root=ROOT -b tb/seq_cosim.spice), against which the vvp path
+* resolves.  Prints name = number lines; a failed measure prints no number;
+* it and every failed check count in cosim_failures, and exit status is 1.
 
 .param vdd=1.2      $ analog supply: 1.08 / 1.2 / 1.32 V at the corners
 .param tclk=500n    $ 2 MHz bench clock
@@ -44,6 +41,8 @@ aadc [clk_a rst_a en_a] [clk rst_n en] adcb
 .model adcb adc_bridge in_low='0.5*vdd' in_high='0.5*vdd' rise_delay=1n fall_delay=1n
 
 * ---- The sequencer: ports in the module's order, inputs then outputs ----
+* Keep the vvp path lower case: ngspice 45 lowercases a .model card's strings
+* (the root given to cd keeps its case).
 adut [clk rst_n en] [pre ready] seqmod
 .model seqmod d_cosim delay=1n simulation="ivlng" sim_args=["build/seq/kavs_seq.vvp"]
 

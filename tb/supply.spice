@@ -1,45 +1,64 @@
-* kavsleepamp supply bench: supply current from a transient, averaged after settling.
-* Enabled: a 0.3 V unity-gain buffer, EN at 1 us with PRE held for 2 us as the sequencer does;
-* idd_on_ua averages 15 us to 20 us and includes the 1 uA bias input.
-* Disabled: bias off (ion = 0), EN = PRE = 0, a buffer (OUT = INN) whose OUT is held: INP at 0.3 V
-* with OUT at 0 V, 0.3 V and VDD, and INP at 0 V with OUT at 0 V and VDD (five copies, each on its
-* own supply); idd_off_na is the worst.  A buffer may sleep with OUT anywhere: with the plan's
-* parking states, OUT low opened a path of on devices through the input pair (design review).
+* kavsleepamp supply bench
+*------------------------------------------------------------------------------
+* supply.spice  -  supply current, enabled and disabled, from a transient
+*------------------------------------------------------------------------------
+* Each macro on a supply of its own, the drive buffers on VDRV, so that only
+* the macros' currents count.  idd_on_ua includes the 1 uA bias input;
+* idd_off_na is the worst of the five sleeping macros.
 .include ../cir/kavs_amp.spice
 .include ibias.inc
+.include drive.inc
+VDRV vdrv 0 {vdd}
 VCM cm 0 0.3
-VEN en 0 PWL(0 0 1u 0 1.01u {vdd})
-VPR pre 0 PWL(0 0 1u 0 1.01u {vdd} 3u {vdd} 3.01u 0)
-* enabled buffer
+* --- logic levels: EN up at 1 us, PRE high 1 us to 3 us (1 ns edges); sleep at 0 V ---
+VEN en_l 0 PWL(0 0 1u 0 1.001u {vdd})
+VPR pre_l 0 PWL(0 0 1u 0 1.001u {vdd} 3u {vdd} 3.001u 0)
+XDE  vdrv 0 en_l  en  kavs_drv
+XDP  vdrv 0 pre_l pre kavs_drv
+XDE0 vdrv 0 0     en0  kavs_drv
+XDP0 vdrv 0 0     pre0 kavs_drv
+* --- the input sources: 0.3 V and 0 V, one source impedance for each macro ---
+XS1 cm inp1 0 kavs_src
+XS2 cm inp2 0 kavs_src
+XS3 cm inp3 0 kavs_src
+XS4 cm inp4 0 kavs_src
+XS5 0  inp5 0 kavs_src
+XS6 0  inp6 0 kavs_src
+* enabled: 0.3 V unity-gain buffer, 5 pF
 VDD1 vdd1 0 {vdd}
 XI1 vdd1 ib1 ibias_fix
-X1  vdd1 0 ib1 cm out1 out1 en pre kavs_amp
+X1  vdd1 0 ib1 inp1 out1 out1 en pre kavs_amp
 CL1 out1 0 5p
-* disabled, OUT held low, at the input common mode, and high
+* disabled (bias off, EN = PRE = 0), buffers with OUT held: INP at 0.3 V, OUT
+* low, at the input common mode and high.  Sleep is checked with OUT anywhere:
+* with the plan's parking states, OUT low opened a path of on devices through
+* the input pair (design review).
 VDD2 vdd2 0 {vdd}
 XI2 vdd2 ib2 ibias_fix ion=0
-X2  vdd2 0 ib2 cm o2 o2 0 0 kavs_amp
+X2  vdd2 0 ib2 inp2 o2 o2 en0 pre0 kavs_amp
 VO2 o2 0 0
 VDD3 vdd3 0 {vdd}
 XI3 vdd3 ib3 ibias_fix ion=0
-X3  vdd3 0 ib3 cm o3 o3 0 0 kavs_amp
+X3  vdd3 0 ib3 inp3 o3 o3 en0 pre0 kavs_amp
 VO3 o3 0 0.3
 VDD4 vdd4 0 {vdd}
 XI4 vdd4 ib4 ibias_fix ion=0
-X4  vdd4 0 ib4 cm o4 o4 0 0 kavs_amp
+X4  vdd4 0 ib4 inp4 o4 o4 en0 pre0 kavs_amp
 VO4 o4 0 {vdd}
+* disabled, INP at 0 V, OUT low and high
 VDD5 vdd5 0 {vdd}
 XI5 vdd5 ib5 ibias_fix ion=0
-X5  vdd5 0 ib5 0 o5 o5 0 0 kavs_amp
+X5  vdd5 0 ib5 inp5 o5 o5 en0 pre0 kavs_amp
 VO5 o5 0 0
 VDD6 vdd6 0 {vdd}
 XI6 vdd6 ib6 ibias_fix ion=0
-X6  vdd6 0 ib6 0 o6 o6 0 0 kavs_amp
+X6  vdd6 0 ib6 inp6 o6 o6 en0 pre0 kavs_amp
 VO6 o6 0 {vdd}
 .control
 set num_threads=1
 save i(vdd1) i(vdd2) i(vdd3) i(vdd4) i(vdd5) i(vdd6) v(out1)
 tran 10n 20u
+* each current averaged over 15 us to 20 us
 meas tran ion avg i(vdd1) from=15u to=20u
 meas tran ioff0 avg i(vdd2) from=15u to=20u
 meas tran ioff03 avg i(vdd3) from=15u to=20u

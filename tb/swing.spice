@@ -1,15 +1,19 @@
-* kavsleepamp swing bench: open-loop DC gain with OUT held by the DC servo at seven levels from
-* 0.15 V to VDD - 0.15 V (input common mode 0.3 V, 5 pF load); gain_min_db is the lowest.
-* The gain at each level is read from a one-point AC run at 0.1 Hz, far below the dominant pole.
+* kavsleepamp swing bench
+*------------------------------------------------------------------------------
+* swing.spice  -  open-loop DC gain across the output swing
+*------------------------------------------------------------------------------
 .include ../cir/kavs_amp.spice
 .include ibias.inc
 VDD vdd 0 {vdd}
 VCM cm 0 0.3
 VMID mid 0 0.6
+
+* DUT: open loop, 5 pF, input common mode 0.3 V
 VINP inp cm DC 0 AC 1
 XI1 vdd ib ibias_fix
 X1  vdd 0 ib inp inn out vdd 0 kavs_amp
 CL  out 0 5p
+* DC servo on INN: holds OUT at VMID
 GINT 0 s out mid 1e-9
 CINT s 0 1
 RINT s 0 1e15
@@ -20,6 +24,8 @@ op
 let vv = v(vdd)
 set vvs = "$&vv"
 set gminv = "1000"
+* seven OUT levels, 0.15 V to VDD - 0.15 V; gain_min_db is the lowest gain.
+* Each gain is a one-point AC run at 0.1 Hz, far below the dominant pole.
 foreach k 0 1 2 3 4 5 6
   let tgt = 0.15 + $k*($vvs - 0.3)/6
   alter vmid dc = $&tgt

@@ -1,3 +1,6 @@
+#------------------------------------------------------------------------------
+# conftest.py  -  the repository root on sys.path
+#------------------------------------------------------------------------------
 """Puts the repository root on sys.path, so the tests import kavs however pytest is started."""
 
 import os

@@ -1,3 +1,6 @@
+#------------------------------------------------------------------------------
+# test_measure.py  -  kavs.measure against closed-form answers
+#------------------------------------------------------------------------------
 """kavs.measure on synthetic inputs with answers known in closed form."""
 
 import json

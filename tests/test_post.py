@@ -1,3 +1,6 @@
+#------------------------------------------------------------------------------
+# test_post.py  -  kavs.post as the benches run it
+#------------------------------------------------------------------------------
 """kavs.post run as the benches run it, on synthetic bench output."""
 
 import json
@@ -40,25 +43,29 @@ def expected(name):
 
 
 def test_ac(tmp_path):
-    rc, out, err = run("ac", lay(tmp_path, {"twopole.ngraw": "ac.raw"}))
+    rc, out, err = run("ac", lay(tmp_path, {"twopole.ngraw": "ac.raw", "ac.txt": "ac.txt"}))
     assert rc == 0, err
     got = figures(out)
-    assert list(got) == ["gain_db", "ugb_hz", "pm_deg", "ugb_buf_hz", "pm_buf_deg"]
+    assert list(got) == ["gain_db", "ugb_hz", "pm_deg", "ugb_buf_hz", "pm_buf_deg",
+                         "gain_buf_db", "casc_n_mv", "casc_p_mv"]
     e = expected("twopole.json")
     assert got["gain_db"] == pytest.approx(e["h_ol"]["gain_db"], abs=1e-3)
     assert got["ugb_hz"] == pytest.approx(e["h_ol"]["ugb_hz"], rel=0.005)
     assert got["pm_deg"] == pytest.approx(e["h_ol"]["pm_deg"], abs=0.2)
     assert got["ugb_buf_hz"] == pytest.approx(e["h_buf"]["ugb_hz"], rel=0.005)
     assert got["pm_buf_deg"] == pytest.approx(e["h_buf"]["pm_deg"], abs=0.2)
+    assert got["gain_buf_db"] == pytest.approx(e["h_buf"]["gain_db"], abs=1e-3)
+    assert got["casc_n_mv"] == pytest.approx(e["casc_n_mv"], abs=1.0)
+    assert got["casc_p_mv"] == pytest.approx(e["casc_p_mv"], abs=1.0)
 
 
 @pytest.mark.parametrize("case,message", [
     ("ac_missing.ngraw", "'h_buf'"),                # a vector the contract names
-    ("ac_twice.ngraw", "2 plots"),                  # a stale appended plot
+    ("ac_twice.ngraw", "2 AC plots"),               # a stale appended plot
     ("bad_bin_cut_byte.ngraw", "truncated"),
 ])
 def test_ac_refuses(tmp_path, case, message):
-    rc, out, err = run("ac", lay(tmp_path, {case: "ac.raw"}))
+    rc, out, err = run("ac", lay(tmp_path, {case: "ac.raw", "ac.txt": "ac.txt"}))
     assert rc != 0 and out == "" and message in err
 
 
@@ -73,16 +80,17 @@ def test_wake(tmp_path):
     got = figures(out)
     e = expected("wake.json")["printed"]
     assert list(got) == ["t_wake_us", "t_ready_us", "ready_err_mv", "ready_margin_us",
-                         "fold_peak_mv", "t_pre_us", "wake_case"]
+                         "fold_peak_mv", "t_pre_us", "wake_case", "out_err_mv"]
     assert got["wake_case"] == e["wake_case"]
     for k in ("t_wake_us", "t_ready_us", "ready_margin_us", "t_pre_us"):
         assert got[k] == pytest.approx(e[k], abs=2e-3), k          # 2 ns
     assert got["ready_err_mv"] == pytest.approx(e["ready_err_mv"], rel=2e-3)
     assert got["fold_peak_mv"] == pytest.approx(e["fold_peak_mv"], abs=1e-3)
+    assert got["out_err_mv"] == pytest.approx(e["out_err_mv"], abs=1e-3)
 
 
 def test_wake_episodes(tmp_path):
-    """Each case timed from its own EN edge (the bench's one sequencer, two episodes)."""
+    """Each case timed from its own EN edge (the bench's one sequencer a case)."""
     rc, out, err = run("wake", lay(tmp_path, {"wake_episodes.ngraw": "wake.raw",
                                               "wake_episodes.txt": "wake.txt"}))
     assert rc == 0, err
@@ -93,12 +101,47 @@ def test_wake_episodes(tmp_path):
         assert got[k] == pytest.approx(e[k], abs=2e-3), k
     assert got["ready_err_mv"] == pytest.approx(e["ready_err_mv"], rel=2e-3)
     assert got["fold_peak_mv"] == pytest.approx(e["fold_peak_mv"], abs=1e-3)
+    assert got["out_err_mv"] == pytest.approx(e["out_err_mv"], abs=1e-3)
+
+
+def test_wake_out_err(tmp_path):
+    """Design review FC-7: a buffer that settles cleanly 50 mV below its 0.3 V input passes
+    every figure taken against its own settled value; out_err_mv prints that 50 mV."""
+    rc, out, err = run("wake", lay(tmp_path, {"wake_off_input.ngraw": "wake.raw",
+                                              "wake_off_input.txt": "wake.txt"}))
+    assert rc == 0, err
+    got = figures(out)
+    e = expected("wake_off_input.json")["printed"]
+    assert got["out_err_mv"] == pytest.approx(e["out_err_mv"], abs=1e-3)
+    assert got["out_err_mv"] == pytest.approx(50.0, abs=0.1)
+    assert got["ready_err_mv"] < 1 and got["ready_margin_us"] > 0 and got["t_wake_us"] < 5
+
+
+def test_wake_out_err_against_vin(tmp_path):
+    """The error is taken against wake.txt's vin, not a built-in 0.3 V."""
+    lay(tmp_path, {"wake_episodes.ngraw": "wake.raw"})
+    txt = open(os.path.join(CASES, "wake_episodes.txt")).read()
+    (tmp_path / "wake.txt").write_text(txt.replace("vin = 0.3", "vin = 0.31"))
+    rc, out, err = run("wake", tmp_path)
+    assert rc == 0, err
+    e = expected("wake_episodes.json")["cases"]["out_err"]
+    # every case settles a hair below 0.3 V, so the worst is the one furthest from 0.31 V
+    assert figures(out)["out_err_mv"] == pytest.approx(10.0 + max(e) * 1e3, abs=1e-3)
+
+
+def test_wake_needs_vin(tmp_path):
+    """No input voltage: refused, since out_err_mv would have nothing to compare with."""
+    lay(tmp_path, {"wake_episodes.ngraw": "wake.raw"})
+    txt = open(os.path.join(CASES, "wake_episodes.txt")).read()
+    (tmp_path / "wake.txt").write_text(txt.replace("vin = 0.3\n", ""))
+    rc, out, err = run("wake", tmp_path)
+    assert rc != 0 and out == "" and "vin" in err
 
 
 def test_wake_episodes_partial_edges(tmp_path):
     """Only some cases' EN edges given: refused, not guessed."""
     lay(tmp_path, {"wake_episodes.ngraw": "wake.raw"})
-    (tmp_path / "wake.txt").write_text("vdd = 1.2\nt_en1 = 5e-7\nt_en2 = 5e-7\n")
+    (tmp_path / "wake.txt").write_text("vdd = 1.2\nvin = 0.3\nt_en1 = 5e-7\nt_en2 = 5e-7\n")
     rc, out, err = run("wake", tmp_path)
     assert rc != 0 and out == "" and "t_en" in err
 
@@ -116,24 +159,46 @@ def test_bias(tmp_path):
     got = figures(out)
     e = expected("bias.json")["printed"]
     assert list(got) == ["t_bias_us", "vibias_max_v", "idd_peak_ua", "knee_mv", "vx_mv",
-                         "margin_min_mv", "knee_p_mv", "vxp_mv", "margin_p_mv"]
+                         "margin_min_mv", "knee_p_mv", "vxp_mv", "margin_p_mv", "ref_match_mv",
+                         "ref_casc_n_mv", "ref_casc_p_mv", "margin_ratio_n", "margin_ratio_p"]
     assert got["t_bias_us"] == pytest.approx(e["t_bias_us"], abs=2e-3)
     assert got["vibias_max_v"] == pytest.approx(e["vibias_max_v"], abs=1e-6)
     assert got["idd_peak_ua"] == pytest.approx(e["idd_peak_ua"], abs=1e-3)
-    for k in ("knee_mv", "margin_min_mv", "knee_p_mv", "margin_p_mv"):
+    for k in ("knee_mv", "margin_min_mv", "knee_p_mv", "margin_p_mv", "ref_casc_n_mv",
+              "ref_casc_p_mv"):
         assert got[k] == pytest.approx(e[k], abs=1.0), k
-    assert got["vx_mv"] == pytest.approx(e["vx_mv"], abs=1e-3)
-    assert got["vxp_mv"] == pytest.approx(e["vxp_mv"], abs=1e-3)
+    for k in ("vx_mv", "vxp_mv", "ref_match_mv"):
+        assert got[k] == pytest.approx(e[k], abs=1e-3), k
+    for k in ("margin_ratio_n", "margin_ratio_p"):
+        assert got[k] == pytest.approx(e[k], rel=0.02), k
 
 
-def test_bias_without_pmos_replica(tmp_path):
-    rc, out, err = run("bias", lay(tmp_path, {"bias_n_only.ngraw": "bias.raw",
+def test_bias_missing_replica(tmp_path):
+    rc, out, err = run("bias", lay(tmp_path, {"bias_no_ircp.ngraw": "bias.raw",
                                               "bias.txt": "bias.txt"}))
-    assert rc == 0, err
-    assert list(figures(out)) == ["t_bias_us", "vibias_max_v", "idd_peak_ua", "knee_mv",
-                                  "vx_mv", "margin_min_mv"]
+    assert rc != 0 and out == "" and "'ircp_c'" in err
+
+
+def test_bias_missing_node(tmp_path):
+    lay(tmp_path, {"bias.ngraw": "bias.raw"})
+    text = open(os.path.join(CASES, "bias.txt")).read()
+    (tmp_path / "bias.txt").write_text("\n".join(l for l in text.splitlines()
+                                                 if not l.startswith("lg_85")) + "\n")
+    rc, out, err = run("bias", tmp_path)
+    assert rc != 0 and out == "" and "lg_85" in err
 
 
 def test_unknown_bench(tmp_path):
     rc, out, err = run("noise", tmp_path)
     assert rc == 2 and out == "" and "usage" in err
+
+
+def test_core(tmp_path):
+    rc, out, err = run("core", lay(tmp_path, {"core.ngraw": "core.raw", "core.txt": "core.txt"}))
+    assert rc == 0, err
+    got = figures(out)
+    e = expected("core.json")["printed"]
+    assert list(got) == ["margin_n_mv", "margin_p_mv", "margin_mv"]
+    for k in got:
+        assert got[k] == pytest.approx(e[k], abs=1.0), k
+    assert got["margin_mv"] == min(got["margin_n_mv"], got["margin_p_mv"])

@@ -1,3 +1,6 @@
+#------------------------------------------------------------------------------
+# test_raw.py  -  kavs.raw on ngspice's files and damaged copies
+#------------------------------------------------------------------------------
 """kavs.raw against raw files that ngspice wrote, and damaged copies of them."""
 
 import glob

@@ -1,11 +1,8 @@
 #!/usr/bin/env python3
-"""Sweep the nulling resistor Rz and record the ac bench's figures (design review DR-10).
-
-For each rppd length below, a copy of the project's tracked files is made in a temporary folder
-with only XRZ's length changed in cir/kavs_cs.spice, and `signoff sim signoff/kavsleepamp.toml
-ac --corner C` runs there at each of the five corners.  The figures go to docs/rz_sweep.md, which
-this script generates (`make rz-sweep`); failures are recorded as they come, not dropped.
-"""
+#------------------------------------------------------------------------------
+# rz_sweep.py  -  the nulling resistor Rz swept at five corners
+#------------------------------------------------------------------------------
+"""Sweep the nulling resistor Rz and record the ac bench's figures (design review DR-10)."""
 import os
 import re
 import shutil
@@ -15,7 +12,7 @@ import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ["tt_1p20V_27C", "ss_1p08V_m40C", "ss_1p08V_85C", "ff_1p32V_85C", "ff_1p32V_m40C"]
-LENGTHS = ["0.5u", "58u", "86u", "115u", "144u", "173u"]   # about 0.13, 15, 22.5, 30, 37.5, 45 kohm
+LENGTHS = ["0.5u", "58u", "86u", "115u", "140u", "173u"]   # about 0.13, 15, 22.5, 30, 36.4, 45 kohm
 FIGS = ["gain_db", "ugb_hz", "pm_deg", "pm_buf_deg"]
 
 
@@ -25,6 +22,11 @@ def tracked():
 
 
 def main():
+    """For each length in LENGTHS, copy the tracked files to a temporary folder
+    with only XRZ's length changed in cir/kavs_cs.spice, run `signoff sim
+    signoff/kavsleepamp.toml ac --corner C` there at each corner, and write
+    doc/rz_sweep.md (`make rz-sweep`), failures recorded as they come.
+    """
     rows = []
     files = tracked()
     current = re.search(r"^XRZ .* l=(\S+)", open(os.path.join(ROOT, "cir/kavs_cs.spice")).read(), re.M)
@@ -35,6 +37,12 @@ def main():
             for f in files:
                 os.makedirs(os.path.join(tmp, os.path.dirname(f)), exist_ok=True)
                 shutil.copy2(os.path.join(ROOT, f), os.path.join(tmp, f))
+            # the drawn core's GDS (make layout), so that the sweep runs on the extracted core
+            gds = os.path.join(ROOT, "build", "gds", "kavs_core.gds")
+            if not os.path.exists(gds):
+                sys.exit("rz_sweep: build/gds/kavs_core.gds missing (make layout)")
+            os.makedirs(os.path.join(tmp, "build", "gds"))
+            shutil.copy2(gds, os.path.join(tmp, "build", "gds"))
             p = os.path.join(tmp, "cir/kavs_cs.spice")
             s = open(p).read()
             s2 = re.sub(r"^(XRZ .* l=)\S+", r"\g<1>" + length, s, count=1, flags=re.M)
@@ -64,9 +72,9 @@ def main():
            "|---|---|---|---|---|---|---|"]
     for length, c, v, err in rows:
         out.append("| %s | %s | %s | %s |" % (length, c, " | ".join(v), err))
-    with open(os.path.join(ROOT, "docs", "rz_sweep.md"), "w") as fh:
+    with open(os.path.join(ROOT, "doc", "rz_sweep.md"), "w") as fh:
         fh.write("\n".join(out) + "\n")
-    print("rz_sweep: docs/rz_sweep.md written, %d runs" % len(rows))
+    print("rz_sweep: doc/rz_sweep.md written, %d runs" % len(rows))
 
 
 if __name__ == "__main__":

@@ -1,28 +1,7 @@
-"""Generates the synthetic inputs in this folder; generated files are committed with it.
-
-Run from anywhere: python3 tests/cases/make_cases.py
-Every output is deterministic: fixed parameters, a fixed random seed, and the
-Date line of ngspice's raw files replaced by a fixed one.
-
-Raw files here end in .ngraw, not .raw, which the project's .gitignore drops
-as simulator output; the tests copy a case to the name a bench expects.
-
-Outputs:
-  ngspice_bin.ngraw, ngspice_ascii.ngraw  one RC deck run by ngspice, three
-      plots appended (transient, AC, DC), binary and ASCII
-  bad_*.ngraw      damaged copies of those two, each of which must be refused
-  twopole.ngraw    AC plot: frequency, h_ol, h_buf, two-pole gains
-  twopole.json     their exact UGB and phase margin
-  ac_missing.ngraw the AC plot without h_buf
-  ac_twice.ngraw   the AC plot written twice (a stale appended plot)
-  settle_exp.ngraw ASCII transient: v = 1 - exp(-(t - t0)/tau) from t0
-  settle_exp.json  t0, tau and the exact settling time into 1e-3
-  worst_cases.json labelled values with a tie for the worst
-  offset_draws.txt 50 draws from N(0.3 mV, 2 mV), in volts, seed 2
-  wake.ngraw, wake.txt, wake.json   a synthetic wake bench and its answers
-  wake_episodes.ngraw, .txt, .json  the wake bench's form with one EN edge a case
-  bias.ngraw, bias.txt, bias.json   a synthetic bias bench and its answers
-"""
+#------------------------------------------------------------------------------
+# make_cases.py  -  the tests' synthetic inputs and their answers
+#------------------------------------------------------------------------------
+"""Generate the synthetic test inputs in this folder (make cases); they are committed with it."""
 
 import json
 import os
@@ -33,6 +12,10 @@ import tempfile
 
 import numpy as np
 
+# Runs from any folder.  Every output is deterministic: fixed parameters, fixed
+# seeds, and ngspice's Date line replaced by DATE.  Raw files end in .ngraw:
+# .gitignore drops *.raw as simulator output; a test copies a case to the name
+# its bench writes.
 HERE = os.path.dirname(os.path.abspath(__file__))
 DATE = "Date: Thu Jan  1 00:00:00  1970"
 TITLE = "kavsleepamp synthetic test case"
@@ -95,6 +78,9 @@ write {out} v(out) i(v1)
 
 
 def ngspice_cases():
+    """ngspice_bin.ngraw, ngspice_ascii.ngraw: RC_DECK's three plots (transient,
+    AC, DC) appended, binary and ASCII; bad_*.ngraw: damaged copies of them,
+    each of which must be refused."""
     made = {}
     with tempfile.TemporaryDirectory() as tmp:
         for kind in ("binary", "ascii"):
@@ -156,25 +142,36 @@ def two_pole_exact(a0, f1, f2):
 
 
 def twopole_cases():
+    """twopole.ngraw (AC plot: frequency, h_ol, h_buf; DC plots icb, ipb), ac.txt and
+    twopole.json, their exact UGB, phase margin and cascode margins; ac_missing.ngraw
+    without h_buf; ac_twice.ngraw the AC plot written twice (a stale appended plot)."""
     f = np.logspace(0, 9, 9 * 20 + 1)                 # 1 Hz .. 1 GHz, 20 points a decade
     ol, buf = (1e4, 100.0, 2e6), (3e3, 300.0, 1.5e6)
     vecs = [("frequency", "frequency", f), ("h_ol", "voltage", two_pole(f, *ol)),
             ("h_buf", "voltage", two_pole(f, *buf))]
-    write_raw(os.path.join(HERE, "twopole.ngraw"), [("AC Analysis", "complex", vecs)])
-    write_raw(os.path.join(HERE, "ac_missing.ngraw"), [("AC Analysis", "complex", vecs[:2])])
-    write_raw(os.path.join(HERE, "ac_twice.ngraw"), [("AC Analysis", "complex", vecs)] * 2)
+    casc = [replica_plot("icb", 2e-6, 0.5, 0.030), replica_plot("ipb", 2e-6, 0.4, 0.035)]
+    write_raw(os.path.join(HERE, "twopole.ngraw"), [("AC Analysis", "complex", vecs)] + casc)
+    write_raw(os.path.join(HERE, "ac_missing.ngraw"), [("AC Analysis", "complex", vecs[:2])] + casc)
+    write_raw(os.path.join(HERE, "ac_twice.ngraw"), [("AC Analysis", "complex", vecs)] * 2 + casc)
+    with open(os.path.join(HERE, "ac.txt"), "w") as fh:
+        fh.write("vds_cb = 0.25\nvsd_pb = 0.2\n")
     u_ol, pm_ol = two_pole_exact(*ol)
     u_b, pm_b = two_pole_exact(*buf)
     save_json("twopole.json", {"h_ol": {"a0": ol[0], "f1": ol[1], "f2": ol[2],
                                         "ugb_hz": u_ol, "pm_deg": pm_ol,
                                         "gain_db": 20 * np.log10(abs(two_pole(1.0, *ol)))},
                                "h_buf": {"a0": buf[0], "f1": buf[1], "f2": buf[2],
-                                         "ugb_hz": u_b, "pm_deg": pm_b}})
+                                         "ugb_hz": u_b, "pm_deg": pm_b,
+                                         "gain_db": 20 * np.log10(abs(two_pole(1.0, *buf)))},
+                               "casc_n_mv": (0.25 - gds_knee(0.5, 0.030)) * 1e3,
+                               "casc_p_mv": (0.2 - gds_knee(0.4, 0.035)) * 1e3})
 
 
 # ---- exponential settling ----
 
 def settle_case():
+    """settle_exp.ngraw (ASCII transient, v = 1 - exp(-(t - t0)/tau) from t0) and
+    settle_exp.json (t0, tau and the exact settling time into 1e-3)."""
     t0, tau = 2e-6, 1e-6
     t = np.arange(0, 1501) * 10e-9                     # 0 .. 15 us, 10 ns steps
     v = np.where(t > t0, 1 - np.exp(-(t - t0) / tau), 0.0)
@@ -188,6 +185,8 @@ def settle_case():
 # ---- worst-case picks and offset draws ----
 
 def worst_offset_cases():
+    """worst_cases.json, labelled values with a tie for the worst, and
+    offset_draws.txt, 50 signed offset draws."""
     save_json("worst_cases.json", {
         "max": [["ss_1p08V_85C", 4.1], ["tt_1p20V_27C", 3.2], ["ff_1p32V_m40C", 4.1],
                 ["ss_1p08V_m40C", 3.9], ["ff_1p32V_85C", -1.0]],
@@ -204,8 +203,9 @@ def worst_offset_cases():
 
 # ---- a synthetic wake bench ----
 
-def _wake(t_ens, vdd, t):
-    """Vectors and expected per-case figures of a synthetic wake run; case k woken at t_ens[k]."""
+def _wake(t_ens, vdd, t, finals=(0.3, 0.3, 0.3, 0.3), vin=0.3):
+    """Vectors and expected per-case figures of a synthetic wake run; case k woken at t_ens[k],
+    its out rising from 0 towards finals[k]; the buffer's input is vin."""
     tau = [0.50e-6, 0.60e-6, 0.70e-6, 0.55e-6]     # out settling time constants
     tr = [4.20e-6, 4.50e-6, 4.80e-6, 4.40e-6]      # READY at t_en + tr (grid points)
     tp = [0.30e-6, 0.36e-6, 0.40e-6, 0.24e-6]      # PRE falls at t_en + tp (grid points)
@@ -213,13 +213,14 @@ def _wake(t_ens, vdd, t):
     pb = [4e-3, 9e-3, 2e-3, 7e-3]
     vecs, ens = [], []
     expect = {"t_wake": [], "t_ready": [], "ready_err": [], "ready_margin": [],
-              "fold_peak": [], "t_pre": []}
+              "fold_peak": [], "t_pre": [], "out_err": []}
     for k in range(4):
         t_en = t_ens[k]
         dt = t - t_en
         after = dt > 0
         ens.append(np.where(after | (dt == 0), vdd, 0.0))
-        out = np.where(after, 0.3 - 0.3 * np.exp(-dt / tau[k]), 0.0)
+        fin = finals[k]
+        out = np.where(after, fin - fin * np.exp(-dt / tau[k]), 0.0)
         # 40 ns edges centred on grid points, so vdd/2 is crossed exactly there.
         ready = vdd * np.clip((dt - tr[k]) / 40e-9 + 0.5, 0, 1)
         pre = vdd * np.clip(0.5 - (dt - tp[k]) / 40e-9, 0, 1)
@@ -230,14 +231,15 @@ def _wake(t_ens, vdd, t):
         vecs += [("out%d" % (k + 1), "voltage", out), ("ready%d" % (k + 1), "voltage", ready),
                  ("pre%d" % (k + 1), "voltage", pre), ("fa%d" % (k + 1), "voltage", fa),
                  ("fb%d" % (k + 1), "voltage", fb)]
-        # Settled: the exact mean of out over the last 1 us, a little below 0.3 V;
+        # Settled: the exact mean of out over the last 1 us, a little below its final value;
         # out rises through settled - 1 mV at t_wake after EN.
         t1, t2 = t[-1] - 1e-6 - t_en, t[-1] - t_en
-        settled = 0.3 - 0.3 * tau[k] * (np.exp(-t1 / tau[k]) - np.exp(-t2 / tau[k])) / 1e-6
-        t_wake = tau[k] * np.log(0.3 / (0.3 - settled + 1e-3))
+        settled = fin - fin * tau[k] * (np.exp(-t1 / tau[k]) - np.exp(-t2 / tau[k])) / 1e-6
+        t_wake = tau[k] * np.log(fin / (fin - settled + 1e-3))
         expect["t_wake"].append(t_wake)
         expect["t_ready"].append(tr[k])
-        expect["ready_err"].append(abs(0.3 - 0.3 * np.exp(-tr[k] / tau[k]) - settled))
+        expect["ready_err"].append(abs(fin - fin * np.exp(-tr[k] / tau[k]) - settled))
+        expect["out_err"].append(abs(settled - vin))
         expect["ready_margin"].append(tr[k] - t_wake)
         expect["fold_peak"].append(max(pa[k], pb[k]))
         expect["t_pre"].append(tp[k])
@@ -247,38 +249,75 @@ def _wake(t_ens, vdd, t):
                "ready_margin_us": min(e["ready_margin"]) * 1e6,
                "fold_peak_mv": max(e["fold_peak"]) * 1e3,
                "t_pre_us": max(e["t_pre"]) * 1e6,
-               "wake_case": int(np.argmax(e["t_wake"])) + 1}
+               "wake_case": int(np.argmax(e["t_wake"])) + 1,
+               "out_err_mv": max(e["out_err"]) * 1e3}
     return vecs, ens, {"cases": e, "printed": printed}
 
 
 def wake_case():
+    """wake.ngraw, wake.txt, wake.json: one EN edge for the four cases."""
     t_en, vdd, t = 0.5e-6, 1.2, np.arange(0, 501) * 20e-9          # 0 .. 10 us
     vecs, ens, answers = _wake([t_en] * 4, vdd, t)
     vecs = [("time", "time", t), ("en", "voltage", ens[0])] + vecs
     write_raw(os.path.join(HERE, "wake.ngraw"), [("Transient Analysis", "real", vecs)])
     with open(os.path.join(HERE, "wake.txt"), "w") as fh:
-        fh.write("t_en = %.6e\nvdd = %.6g\n" % (t_en, vdd))
+        fh.write("t_en = %.6e\nvdd = %.6g\nvin = 0.3\n" % (t_en, vdd))
     save_json("wake.json", answers)
 
 
-def wake_episodes_case():
-    """The wake bench's episode form: each case has its own EN edge (en1..en4, t_en1..t_en4);
-    cases 3 and 4 are woken 2 us after cases 1 and 2, with the same shapes as wake_case."""
+def _wake_per_case(name, finals):
+    """The wake bench's form with one EN edge a case (en1..en4, t_en1..t_en4): cases 3 and 4
+    are woken 2 us after cases 1 and 2, with the shapes of wake_case; case k's out heads
+    for finals[k], the input is 0.3 V."""
     vdd, t = 1.2, np.arange(0, 501) * 20e-9                         # 0 .. 10 us
     t_ens = [0.5e-6, 0.5e-6, 2.5e-6, 2.5e-6]
-    vecs, ens, answers = _wake(t_ens, vdd, t)
+    vecs, ens, answers = _wake(t_ens, vdd, t, finals)
     vecs = [("time", "time", t)] + [("en%d" % (k + 1), "voltage", e) for k, e in enumerate(ens)] + vecs
-    write_raw(os.path.join(HERE, "wake_episodes.ngraw"), [("Transient Analysis", "real", vecs)])
-    with open(os.path.join(HERE, "wake_episodes.txt"), "w") as fh:
-        fh.write("vdd = %.6g\n" % vdd)
+    write_raw(os.path.join(HERE, name + ".ngraw"), [("Transient Analysis", "real", vecs)])
+    with open(os.path.join(HERE, name + ".txt"), "w") as fh:
+        fh.write("vdd = %.6g\nvin = 0.3\n" % vdd)
         for k, te in enumerate(t_ens, 1):
             fh.write("t_en%d = %.6e\n" % (k, te))
-    save_json("wake_episodes.json", answers)
+    save_json(name + ".json", answers)
+
+
+def wake_episodes_case():
+    """Every case settling on its 0.3 V input."""
+    _wake_per_case("wake_episodes", (0.3, 0.3, 0.3, 0.3))
+
+
+def wake_off_input_case():
+    """Design review FC-7: case 3 settles 50 mV below its 0.3 V input (and case 4 2 mV above),
+    cleanly and within 1 mV of its own final value, so that every other wake figure passes."""
+    _wake_per_case("wake_off_input", (0.3, 0.3, 0.25, 0.302))
 
 
 # ---- a synthetic bias bench ----
 
+# Knee (kavs.measure.knee_gds): the VDS where gds = 2 x gds(0.5 V), with
+# i = I0 (1 + lam v)(1 - exp(-v/a)) and its exact derivative, by bisection.
+def gds_knee(lam, a):
+    g = lambda x: lam * (1 - np.exp(-x / a)) + (1 + lam * x) * np.exp(-x / a) / a
+    target, lo, hi = 2 * g(0.5), 1e-4, 0.5
+    for _ in range(200):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (mid, hi) if g(mid) > target else (lo, mid)
+    return 0.5 * (lo + hi)
+
+
+SWEEP = np.round(np.arange(0, 161) * 5e-3, 9)                   # 0 .. 0.8 V, 5 mV
+
+
+def replica_plot(name, i0, lam, a):
+    """A DC plot holding one replica current swept in |VDS|."""
+    return ("DC transfer characteristic", "real",
+            [("v(v-sweep)", "voltage", SWEEP),
+             (name, "current", i0 * (1 + lam * SWEEP) * (1 - np.exp(-SWEEP / a)))])
+
+
 def bias_case():
+    """bias.ngraw, bias.txt, bias.json (the bias bench's contract), and bias_no_ircp.ngraw
+    without the reference-side load cascode's plot."""
     t_en, vdd, t = 1e-6, 1.2, np.arange(0, 1001) * 20e-9          # 0 .. 20 us
     dt = t - t_en
     after = dt > 0
@@ -288,41 +327,61 @@ def bias_case():
     for name, (fin, tau) in lines.items():
         vecs.append((name, "voltage", np.where(after, fin * (1 - np.exp(-dt / tau)), 0.0)))
     bump = lambda tc, w: np.exp(-((t - tc) / w) ** 2)
-    vecs += [("vx", "voltage", np.where(after, 0.30 * (1 - np.exp(-dt / 0.4e-6)), 0.0)),
-             ("vxp", "voltage", np.where(after, 0.35 * (1 - np.exp(-dt / 0.4e-6)), 0.0)),
-             # ibias node: 0.6 V final with a 0.65 V peak at 2 us (a grid point)
+    vecs += [# ibias node: 0.6 V final with a 0.65 V peak at 2 us (a grid point)
              ("ibias", "voltage", np.where(after, 0.6 * (1 - np.exp(-dt / 0.05e-6)), 0.0)
               + 0.05 * bump(2e-6, 0.1e-6) * after),
              # supply current: a 100 uA spike before EN must not count, 30 uA after it
              ("idd", "current", 12e-6 * after + 100e-6 * bump(0.5e-6, 40e-9)
               + 18e-6 * bump(1.5e-6, 60e-9))]
-    v = np.round(np.arange(0, 161) * 5e-3, 9)                     # 0 .. 0.8 V, 5 mV
-    ir = 1e-6 * (1 + 0.2 * v) * (1 - np.exp(-v / 0.040))
-    irp = 1.5e-6 * (1 + 0.3 * v) * (1 - np.exp(-v / 0.045))
-    plots = [("Transient Analysis", "real", vecs),
-             ("DC transfer characteristic", "real",
-              [("v(v-sweep)", "voltage", v), ("ir", "current", ir)]),
-             ("DC transfer characteristic", "real",
-              [("v(v-sweep)", "voltage", v), ("irp", "current", irp)])]
+    # replicas: (I0, lam, a) per sweep; the knees scale with a
+    rep = {"ir_c": (1e-6, 0.2, 0.040), "irp_c": (1.5e-6, 0.3, 0.045),
+           "ircn_c": (1e-6, 0.5, 0.030), "ircp_c": (2e-6, 0.5, 0.035),
+           "ir_m40": (1e-6, 0.2, 0.030), "irp_m40": (1.5e-6, 0.3, 0.040),
+           "ir_85": (1e-6, 0.2, 0.050), "irp_85": (1.5e-6, 0.3, 0.050)}
+    plots = [("Transient Analysis", "real", vecs)] + [replica_plot(n, *r) for n, r in rep.items()]
     write_raw(os.path.join(HERE, "bias.ngraw"), plots)
-    write_raw(os.path.join(HERE, "bias_n_only.ngraw"), plots[:2])
+    write_raw(os.path.join(HERE, "bias_no_ircp.ngraw"),
+              [p for p in plots if p[2][-1][0] != "ircp_c"])
+    # node voltages at each temperature tag
+    nodes = {"c": dict(fa=0.300, fb=0.305, xr=0.297, xpa=0.850, xpb=0.846, ib=0.60, lg=0.62),
+             "m40": dict(fa=0.250, fb=0.252, xr=0.249, xpa=0.880, xpb=0.879, ib=0.70, lg=0.65),
+             "85": dict(fa=0.330, fb=0.331, xr=0.328, xpa=0.830, xpb=0.829, ib=0.55, lg=0.60)}
     with open(os.path.join(HERE, "bias.txt"), "w") as fh:
         fh.write("t_en = %.6e\nvdd = %.6g\n" % (t_en, vdd))
-    # Knee (kavs.measure.knee_gds): the VDS where gds = 2 x gds(0.5 V), with
-    # i = I0 (1 + lam v)(1 - exp(-v/a)) and its exact derivative, by bisection.
-    def gds_knee(lam, a):
-        g = lambda x: lam * (1 - np.exp(-x / a)) + (1 + lam * x) * np.exp(-x / a) / a
-        target, lo, hi = 2 * g(0.5), 1e-4, 0.5
-        for _ in range(200):
-            mid = 0.5 * (lo + hi)
-            lo, hi = (mid, hi) if g(mid) > target else (lo, mid)
-        return 0.5 * (lo + hi)
-    kn, kp = gds_knee(0.2, 0.040), gds_knee(0.3, 0.045)
+        for g, nv in nodes.items():
+            for n, x in nv.items():
+                fh.write("%s_%s = %.6g\n" % (n, g, x))
+    k = {n: gds_knee(r[1], r[2]) for n, r in rep.items()}
+    def margins(g):
+        nv = nodes[g]
+        return (min(nv["fa"], nv["fb"]) - k["ir_" + g],
+                min(vdd - nv["xpa"], vdd - nv["xpb"]) - k["irp_" + g])
+    c = nodes["c"]
+    mn, mp = margins("c")
     save_json("bias.json", {"printed": {
         "t_bias_us": max(tau for _, tau in lines.values()) * np.log(100) * 1e6,
         "vibias_max_v": 0.65, "idd_peak_ua": 30.0,
-        "knee_mv": kn * 1e3, "vx_mv": 300.0, "margin_min_mv": 300.0 - kn * 1e3,
-        "knee_p_mv": kp * 1e3, "vxp_mv": 350.0, "margin_p_mv": 350.0 - kp * 1e3}})
+        "knee_mv": k["ir_c"] * 1e3, "vx_mv": 300.0, "margin_min_mv": mn * 1e3,
+        "knee_p_mv": k["irp_c"] * 1e3, "vxp_mv": (vdd - 0.850) * 1e3, "margin_p_mv": mp * 1e3,
+        "ref_match_mv": max(abs(c["xr"] - c["fa"]), abs(c["xr"] - c["fb"]),
+                            abs(c["xpa"] - c["xpb"])) * 1e3,
+        "ref_casc_n_mv": (c["ib"] - c["xr"] - k["ircn_c"]) * 1e3,
+        "ref_casc_p_mv": (c["xpa"] - c["lg"] - k["ircp_c"]) * 1e3,
+        "margin_ratio_n": margins("85")[0] / margins("m40")[0],
+        "margin_ratio_p": margins("85")[1] / margins("m40")[1]}})
+
+
+def core_case():
+    """core.ngraw, core.txt, core.json: the core bench's two replica sweeps and node voltages."""
+    write_raw(os.path.join(HERE, "core.ngraw"),
+              [replica_plot("ir", 4e-6, 0.2, 0.040), replica_plot("irp", 2.25e-6, 0.3, 0.090)])
+    vdd, fa, fb, xpa, xpb = 1.2, 0.21, 0.205, 0.72, 0.722
+    with open(os.path.join(HERE, "core.txt"), "w") as fh:
+        fh.write("vdd = %g\nfa = %g\nfb = %g\nxpa = %g\nxpb = %g\n" % (vdd, fa, fb, xpa, xpb))
+    mn = min(fa, fb) - gds_knee(0.2, 0.040)
+    mp = min(vdd - xpa, vdd - xpb) - gds_knee(0.3, 0.090)
+    save_json("core.json", {"printed": {"margin_n_mv": mn * 1e3, "margin_p_mv": mp * 1e3,
+                                        "margin_mv": min(mn, mp) * 1e3}})
 
 
 if __name__ == "__main__":
@@ -334,4 +393,6 @@ if __name__ == "__main__":
     worst_offset_cases()
     wake_case()
     wake_episodes_case()
+    wake_off_input_case()
     bias_case()
+    core_case()

@@ -1,0 +1,140 @@
+# Design failures
+
+Each design failure met, with its cause and its fix.  Items 1 to 13 are from the first cut; 14 on
+are from closing corners and mismatch (the second issue of the plan).  Figures are from `signoff
+sim` runs on the schematic (one bench at one corner) of the session that met the failure, or from
+the review scripts named in the item.
+
+1. **Uncascoded NMOS copies read 43% high.**  The VBP copy (gate VBN, drain at VBP about 0.75 V)
+   carried 1.43 uA for 1 uA in the reference, and the fold sinks 5.06 uA for 4 uA; the whole macro
+   drew 28.8 uA at tt.  Cause: sg13_lv NMOS in weak inversion at L = 1 to 2 um has a large drain
+   dependence (DIBL): the reference sits at VDS = V_x (0.22 V), the copies far higher.  Fix: every
+   NMOS copy is cascoded on VBNC like the reference, and the NMOS unit is 2u/2u.
+
+2. **Stage-1 gain 65.6 dB at ff, 1.32 V, 85 C.**  Cause: O1, the stage-2 driver's VGS (0.316 V),
+   sat only 53 mV above the fold node, so the output-side NMOS cascode was in triode.  Fix: the
+   driver runs at twice the density (W/L 1, 8 uA), which lifts O1 to 0.38 V there; gm2 falls, so
+   Cc went from 5 to 4.5 pF and Rz from 25 to 30 kohm.  Gain is now at least 78.3 dB.
+
+3. **Sleep current 160 nA at ff, 1.32 V, 85 C (limit 100 nA).**  Cause: an off sg13_lv NMOS leaks
+   about 8 nA per um of width there (a PMOS about 0.1 nA/um), and several NMOS stacks had VDD on
+   their drain through an on switch: the fold cascode and sink under LG (96 nA), the cascoded copy
+   under VBP (25 nA), the two inverters.  Fix: LG parks at VSS and VBPC at VDD (the load's lower
+   devices on behind off cascodes), VBNC at VSS; the VBP and VBPC branches run at 0.5 uA (half the
+   width of their NMOS stacks); the inverter's NMOS is a stack of two long devices.  76.6 nA now,
+   the worst of five sleep states (the last full run).
+
+4. **The plan's sleep states joined VDD to VSS through the input pair** (the second review's case 1):
+   with LG and VBNC at VDD and O1 at VSS, a buffer sleeping with OUT low drew 92.8 uA at ff, 85 C.
+   Fix: as in 3; the supply bench now holds OUT at 0 V, 0.3 V and VDD and INP at 0.3 V and 0 V.
+
+5. **The VBNC generator's replica saturated during the start.**  With the replica lower device at
+   4/5 of its saturated current, a 20 mV undershoot of VBP pushed more current into it than it could
+   carry, and VBNC shot up to 0.92 V.  Fix: the replica carries half its saturated current (8 units
+   at 1 uA); the diode above it is longer (1u/6u) to keep V_x.
+
+6. **Boosting VBNC to VDD while PRE was high made the wake slow, and a weak boost did not start.**
+   VBNC, pulled down only by its long diode, took 1.5 us to come back, so OUT settled 3.5 us after
+   EN; a current-limited boost left VBNC 10% high until PRE fell and the fold nodes 175 mV high at
+   that moment (with N_PRE = 1); a boost weaker still did not start the bias at ss, -40 C (OUT 1.8 mV
+   off when READY rose).  Cause: the boost ran for as long as PRE, not for as long as the bias was
+   dead.  Fix: a self-stopping kick in kavs_pd that compares a VBP copy with a VBN copy, and no
+   longer involves PRE; N_PRE = 2 so that the shortest PRE (1.5 us) ends after the bias (at most
+   0.93 us).  The kick also removed the zero-current operating point that an `op` could land in.
+
+7. **The knee of the sinks read 0.19 V at every corner.**  The first knee (2% below a line fitted
+   at 0.4 to 0.6 V) is fooled by a weak-inversion sink whose saturated current keeps bending up with
+   VDS.  Fix (measurement): the knee is where gds comes within 2x its value at 0.5 V (80 mV at -40 C,
+   121 mV at 85 C: it scales with temperature, as a weak-inversion knee should).
+
+8. **The load's margin above its knee was negative** (the knee by the gds rule is 260 to 276 mV for
+   the PMOS load, V_x,p was 0.18 to 0.23 V).  Fix, first attempt: the VBPC diode is longer (1u/16u),
+   so V_x,p is 0.33 to 0.38 V at four corners.  At ff, 1.32 V, 85 C it stays 0.295 V (margin 19 mV,
+   open in signoff/pending): there the load's VSG is only 0.305 V and the reference-side cascode is
+   already at the edge of triode.  Halving the load's density (18u/2u) moved its knee by 11 mV only.
+
+9. **A slow VBPC kept the bias outside 1% for 1.50 us at ss, -40 C.**  Cause: VBPC undershoots when
+   its sink starts before VBP, and its long diode recovers it slowly into 40 um2 of cascode gates.
+   Fix: the load cascodes are 10u/0.5u (a quarter of the gate area); the bias settles in 0.93 us.
+
+10. **The swing bench's operating point landed in the bias's zero-current state** (OUT 0.017 V at a
+    0.15 V target, VBNC 0.10 V) before the kick of 6 existed; the kick removed that state.
+
+11. **d_cosim counted each clock edge twice** (found by a helper on the sequencer): with an unknown
+    band between the adc_bridge's thresholds, Icarus saw 0-x-1 as two rising edges and PRE fell a
+    cycle early.  Fix: one threshold at mid-supply.
+
+12. **ivlng runs one sequencer in one ngspice process** (a second d_cosim instance crashed ngspice),
+    so the wake bench's four cases share one kavs_seq in two episodes of one transient.
+
+13. **A planted fault stopped applying** (the first clean-clone run of .ci/run): a comment edit in
+    kavs_bias changed the lines around the reference diode, so the fault's patch no longer matched
+    and the faults check failed with an error.  Fix: the patch regenerated against the current file;
+    a patch's context lines follow the block's comments, so any edit there needs the patch checked
+    (`patch -p1 --dry-run`), which the faults check does in every run.
+
+14. **The reference cascode sat in triode, so reference and copies ran at different VDS** (design
+    review FC-1).  Cause: the reference's gate was tied to its own branch top, one weak-inversion
+    VGS (0.2 to 0.35 V), which leaves its cascode no room.  Fix: a source follower XMNF lifts the
+    branch top one VGS above VBN.  At 4u/1u it gave only 88 mV of room at ff, 85 C (review RV-3);
+    at 0.5u/8u (4 uA/sq) the reference cascode is 171 to 596 mV above its knee at the five corners.
+
+15. **A replica at 91% of its current made VBNC settle in 2.7 us** (bias bench, ff, 1.32 V, 85 C,
+    against the project's 1.5 us).  Cause: near saturation the replica's output conductance is tiny,
+    so VBNC's node (about 0.12 pF) had a 6.5 Mohm source (measured by an AC current into it): a
+    0.8 us time constant, and the replica amplified the slow tails of VBN and VBP.  Fix: the replica
+    at 85%, then 75% (item 20), with a larger density ratio K for the step; VBNC now settles within
+    1.3 us at every corner.
+
+16. **PRE's release kicked VBPC out of its 1% band** (1.3 to 1.6% at ss, where VBPC is only 0.14 to
+    0.15 V).  Cause: O1's step couples through the output-side load cascode's gate-drain capacitance
+    into a high-impedance VBPC.  Fix: a 0.07 pF MOS capacitor XCPC from VBPC to VDD and load cascodes
+    of half the gate area; t_bias now 1.0 to 1.2 us.
+
+17. **The new bias generator slept at 146 nA** (ff, 1.32 V, 85 C, against 100 nA).  Cause, by each
+    device's current in an operating point of the sleeping macro: the follower XMNF (an NMOS with VDD
+    across it, 4u/1u), gate tunnelling of the loads (PMOS, 72 um2 with 1.32 V across their oxide:
+    25 nA), the ENB-driven NMOS switches' gates (about 1.3 nA each), the load cascodes' leakage and the
+    cascoded copies (7.7 nA per unit).  Fix: follower 0.5u/8u, NMOS switches 0.3u/0.3u, load cascodes
+    13.5u wide, loads 20 um2 (3.375u/6u), the copies' cascodes 1 um long; 65.5 nA now.
+
+18. **The buffer's loop gain fell to 73.5 dB at ff and ss, 85 C** (design review FC-2; the ac bench's
+    gain at OUT = 0.3 V).  Cause: the driver (2u/2u) has a poor output resistance at VDS = 0.3 V, and
+    the O1 window is narrow at 1.08 V.  Fix: the driver at the same density and 8u/8u; the buffer's
+    loop gain is at least 77.7 dB.  Its gate capacitance on O1 then dropped the phase margin to 54.9
+    deg at ff, 85 C; Rz went from 30 to 36 kohm (at least 65.6 deg).
+
+19. **The start kick overshot VBNC to 0.77 V at ss, -40 C** (final 0.52 V) once the follower had
+    raised IBIAS to 0.83 V there: the kick, sourced from IBIAS, ran until VBP's copy outweighed VBN's
+    1/16-unit copy.  A kick sourced from VBN instead never started the bias at ss, -40 C (VBN 0.4 V is
+    below a PMOS threshold).  Fix: a smaller kick (0.5u/2u) and a 1/130-unit VBN copy, so that the
+    kick stops as soon as VBP's copy runs; k is parked low in sleep so that it fires at EN at once.
+
+20. **Mismatch drove the 85% replica into saturation**: in a 10-sample fixed-seed run at tt one
+    sample's V_x,n was 375 mV (the others 203 to 250 mV).  Cause: a 4.7 um2 replica, whose current
+    sigma of a few percent reaches the 15% left before saturation.  Fix: the replica at 75% and at
+    twice the current (2.67 units, 1 uA), with the step's diode at K = 20: margin sigma 5 mV.
+
+21. **The load's reference-side cascode XMPA is out of saturation at ff, 85 C** (review RV-6;
+    -186 mV against its knee by the gds rule, and below its knee at four of the five corners).
+    Cause: its VSD is the load's VSG minus V_x,p; the gds-rule knee of the strong-inversion load is
+    0.36 to 0.41 V and nearly flat with density, so VSG - V_x,p is about |VT| - 0.14 V - the margin.
+    Tried: loads at 8 uA/sq (room at ff, 85 C, but the NMOS cascode under LG left saturation at ss,
+    85 C: -101 mV); 5 uA/sq (-75 mV at ff, 85 C); the follower lift of the n side (no room at 1.08 V).
+    Open: row bias_ref_casc_p in signoff/pending, with the analysis in the design review (RV-6).
+
+22. **The reference lower device sits 16.7 mV from a fold node at ff, 1.32 V, 85 C** (row
+    bias_ref_match, at most 10).  Cause: the two fold cascodes' drains (LG at 0.77 V, O1 at 0.39 V)
+    differ by 0.38 V there, and the cascodes' output conductance (not DIBL: 1 um and 2 um long
+    cascodes gave the same 16 mV) moves their sources 13 mV apart; the reference's drain (IBIAS,
+    0.49 V) cannot sit near both.  Tried: follower shift (0.5u/8u), cascodes 1 um and 2 um long.
+    Open in signoff/pending with its best figure.
+
+23. **A pure weak-inversion step cannot give the p side's margin.**  The gds-rule knee of the
+    strong-inversion load (0.36 to 0.41 V) does not scale with UT, and a replica below saturation
+    sits 0.2 V under it; a step of two weak-inversion devices gave V_x,p 0.19 to 0.24 V (margin -110
+    to -130 mV).  Fix: replica near its knee + a weak-inversion step (the part that grows with
+    temperature) + an rppd drop of about 0.22 V (the part that does not).  The p-side margin's ratio
+    85 C / -40 C is therefore 1.05 to 1.29, not the 1.5 of PTAT (design review FC-3 and RV-5), and
+    it follows the resistor corner: 49.6 mV at ss, 1.08 V, -40 C with fast resistors (doc/crossings.md).
+
