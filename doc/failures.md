@@ -138,3 +138,10 @@ the review scripts named in the item.
     85 C / -40 C is therefore 1.05 to 1.29, not the 1.5 of PTAT (design review FC-3 and RV-5), and
     it follows the resistor corner: 49.6 mV at ss, 1.08 V, -40 C with fast resistors (doc/crossings.md).
 
+24. **The planted circuit slip stopped reaching any bench once the core was drawn** (the first
+    clean-clone run of this issue's CI: faults check failed, startup met at every corner with the
+    slip in).  Cause: the slip patched cir/kavs_bias.spice, and the models configuration simulates
+    the drawn core's extracted netlist, which a schematic patch does not change.  Fix: a circuit
+    slip in kavs_pd, which stays schematic (kick_stop_on_vbn, caught by startup); the old slip stays
+    in as a listed miss in signoff/pending.
+
