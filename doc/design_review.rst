@@ -8,10 +8,10 @@ below), the review of the first cut (FC-1 to FC-9, "Review of the first cut") an
 planned bias-generator change (RV-1 to RV-10, section 4).  Severity: S serious, M minor, L low; the
 plan's reviews used O (ordinary operation), L (limits and mode changes) and B (budgets).
 
-Figures named "extracted" come from ``signoff sim`` runs of 2026-12-25 on the macro with the drawn
-core's extracted netlist (the other blocks schematic, with estimated wire loads); "schematic" from
-the same runs with ``--schematic``; "review" from the reviewer's scripts (section 4).  The last full
-sign-off run, which README's results tables name, holds every row's figure at every corner.
+Figures named "extracted" come from the sign-off run that README's results tables name (commit
+d283de3), on the macro with the drawn core's extracted netlist (the other blocks schematic, with
+estimated wire loads); "schematic" from ``signoff sim`` runs of 2026-12-25 with ``--schematic`` or
+before the core was drawn; "review" from the reviewer's scripts (section 4).
 
 1. Review of the plan
 ---------------------
@@ -48,12 +48,12 @@ sign-off run, which README's results tables name, holds every row's figure at ev
      - O, L
      - tb/offset.spice prints vos_mv signed, as_printed in the configuration
      - row offset (sigma of 50 samples); pytest test_offset_signed_sigma
-     - met: 1.44 mV (schematic mismatch run)
+     - met: 1.44 mV (extracted core, 50 samples)
    * - DR-5 sinks >= tail
      - O
      - 4 uA sinks against a 3.5 uA tail
      - row fold_peak (wake bench)
-     - met: 48 to 59 mV (extracted, three corners)
+     - met: 39 to 70 mV (extracted)
    * - DR-6 the slow-hot corner
      - L
      - five locked corners
@@ -113,21 +113,21 @@ row supply_off judges the worst.  Status: met, 67.1 nA at ff, 1.32 V, 85 C (extr
        cascodes 1 um long; the p side's loads in strong inversion
      - rows bias_ref_match (at most 10 mV), bias_ref_casc_n, bias_ref_casc_p (each at least
        0 mV above its knee)
-     - n side met: the reference cascode 171 mV or more above its knee (schematic).  bias_ref_match 3.2 to
+     - n side met: the reference cascode 171 mV or more above its knee (extracted).  bias_ref_match 3.2 to
        9.4 mV, but 16.7 mV at ff, 1.32 V, 85 C; bias_ref_casc_p below its knee at four corners;
        both open in signoff/pending ("Design failures", 21 and 22; RV-6)
    * - FC-2 the O1 window at 85 C
      - S
      - V_x,p near the load's knee; the driver 8u/8u at 8 uA/sq (long for its output resistance)
      - ac bench: row gain_buf (at least 75 dB), casc_n_mv and casc_p_mv printed
-     - met: gain_buf 77.7 dB or more (schematic); casc_p_mv below its knee at ss (gain holds)
+     - met: gain_buf 77.9 dB or more (extracted); casc_p_mv below its knee at ss (gain holds)
    * - FC-3 the margin from two weak-inversion devices
      - S
      - n side: diode at K = 20 on a replica sink at 75%; p side: a weak-inversion step (K = 16)
        plus an rppd drop on a replica load at 80% (a pure step cannot reach the strong-inversion
        load's knee, "Design failures", 23)
      - bias bench: margins at five corners, margin_ratio_n and margin_ratio_p (85 C over -40 C)
-     - n ratio 1.29 at ss, 1.38 at ff, p ratio 1.07 and 1.26 (PTAT reads 1.54): the n side grows
+     - n ratio 1.29 at ss, 1.38 at ff, p ratio 1.08 and 1.26 (extracted; PTAT reads 1.54): the n side grows
        with temperature, the p side mostly does not (its rppd part is flat)
    * - FC-4 noise 112 nV/rtHz
      - M
@@ -194,7 +194,7 @@ twelve crossings).  Its findings, and what was done:
      - M
      - the follower at 4 uA/sq (its reviewer's own what-if)
      - row bias_ref_casc_n
-     - met: 171 mV or more above its knee (schematic)
+     - met: 171 mV or more above its knee (extracted)
    * - RV-4 the VBPC copy's cascode in triode at 1.08 V
      - M
      - none: removing it made VBPC follow VDD (p margin 40 mV at ss, -40 C, 100 mV at 1.32 V);

@@ -22,6 +22,25 @@ def fail(msg):
     sys.exit("results: " + msg)
 
 
+def config_of(config):
+    with open(os.path.join(ROOT, "signoff", config + ".toml"), "rb") as fh:
+        return tomllib.load(fh)
+
+
+def view(config, figure):
+    """What a row's figure ran on: the extracted core where the core has a layout and the
+    bench is a deck, the drawn layout itself for the core's own commands, else as named."""
+    cfg = config_of(config)
+    bench = {b["name"]: b for b in cfg.get("bench", [])}.get(figure.split(".")[0], {})
+    drawn = bool(cfg.get("library", {}).get("layout")) or any(
+        c.get("layout") for c in cfg.get("cell", []))
+    if "command" in bench:
+        return "layout" if config == "kavs_core" else "Icarus (logic)"
+    if not bench:
+        return ""
+    return "extracted core" if drawn else "schematic"
+
+
 def rows(config):
     with open(os.path.join(ROOT, "signoff", config + ".toml"), "rb") as fh:
         cfg = tomllib.load(fh)
@@ -92,7 +111,7 @@ def table(config, head, dirty):
         cells = []
         status = "not measured"
         got = by.get(name, {})
-        nets = sorted({r.get("netlist", "") for lst in got.values() for r in lst} - {""})
+        where = view(config, s["figure"])
         for c in CORNERS:
             rs = [r for w, lst in got.items() for r in lst if w.startswith(c)]
             vs = [float(r["value"]) for r in rs if r["value"] not in ("", None)]
@@ -115,7 +134,7 @@ def table(config, head, dirty):
                 ok = worst >= s["min"] if "min" in s else worst <= s["max"]
                 status = "stretch, %s" % ("met" if ok else "missed")
         out.append("| %s | %s | %s | %s | %s | %s |" % (name, limit, s.get("unit", ""),
-                                                      " | ".join(cells), ", ".join(nets), status))
+                                                      " | ".join(cells), where, status))
     return out, stamp
 
 
