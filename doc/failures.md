@@ -143,5 +143,6 @@ the review scripts named in the item.
     slip in).  Cause: the slip patched cir/kavs_bias.spice, and the models configuration simulates
     the drawn core's extracted netlist, which a schematic patch does not change.  Fix: a circuit
     slip in kavs_pd, which stays schematic (kick_stop_on_vbn, caught by startup); the old slip stays
-    in as a listed miss in signoff/pending.
+    in as a listed miss in signoff/pending, and kavs_core.toml plants it too, where LVS catches it
+    (the drawn layout no longer matches the slipped schematic).
 
