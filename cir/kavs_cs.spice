@@ -4,7 +4,7 @@
 .subckt kavs_cs VDD VSS O1 OUT VBP
 
 * driver and load, 8 uA
-XMD  OUT  O1   VSS  VSS  sg13_lv_nmos  w=8u  l=8u  ng=8    ; 8 uA/sq (IC about 11): O1 inside its window; long for gain at OUT = 0.3 V (FC-2)
+XMD  OUT  O1   VSS  VSS  sg13_lv_nmos  w=8u  l=8u  ng=8    ; 8 uA/sq: O1 = its VGS clears the NMOS cascode at ff, 85 C; long for gain at OUT = 0.3 V (FC-2)
 XML2 OUT  VBP  VDD  VDD  sg13_lv_pmos  w=32u l=2u  ng=32   ; 32 PMOS units = 8 uA
 
 * compensation: Rz = (1 + CL/Cc)/gm2 puts the zero on p2 (DR-10)

@@ -12,7 +12,7 @@ XM2  fa   INN  tail tail  sg13_lv_pmos  w=40u l=0.5u ng=4    ; its pair
 * fold sinks and NMOS cascodes
 XMSA fa   VBN  VSS  VSS   sg13_lv_nmos  w=16u l=2u   ng=8    ; 8 units = 4 uA >= the tail; 32 um2 for offset and flicker
 XMSB fb   VBN  VSS  VSS   sg13_lv_nmos  w=16u l=2u   ng=8    ; its pair
-XMCA LG   VBNC fa   VSS   sg13_lv_nmos  w=18u l=1u   ng=3    ; 2.25 uA at 0.125 uA/sq: weak inversion; L = 1u for little DIBL (RV-7)
+XMCA LG   VBNC fa   VSS   sg13_lv_nmos  w=18u l=1u   ng=3    ; 2.25 uA at 0.125 uA/sq: weak inversion; L = 1u, as the reference cascode
 XMCB O1   VBNC fb   VSS   sg13_lv_nmos  w=18u l=1u   ng=3    ; its pair
 
 * wide-swing PMOS mirror load, self-biased from its reference side (LG)

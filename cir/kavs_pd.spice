@@ -22,8 +22,8 @@ XSNC VBNC  ENB  VSS  VSS  sg13_lv_nmos  w=0.3u l=0.3u   ; fold cascodes off
 * start kick: IBIAS into VBNC from EN until VBP's copy runs
 * Source it from IBIAS: VBNC then never rises above the reference's top.
 XKS  k     ENB  VSS  VSS  sg13_lv_nmos  w=0.3u l=0.5u   ; parks k low in sleep: the kick fires at EN
-XKP  k     VBP  VDD  VDD  sg13_lv_pmos  w=1u   l=2u     ; one PMOS unit, 0.25 uA once running: k high, the kick off
-XKN  k     VBN  VSS  VSS  sg13_lv_nmos  w=0.15u l=10u  ; about 1/130 NMOS unit: k rises as soon as VBP's copy runs
+XKP  k     VBP  VDD  VDD  sg13_lv_pmos  w=1u   l=2u     ; one PMOS unit (0.25 uA saturated) against XKN: k high, the kick off
+XKN  k     VBN  VSS  VSS  sg13_lv_nmos  w=0.15u l=10u  ; 1/67 of an NMOS unit: k rises as soon as VBP's copy runs
 XKK  VBNC  k    IBIAS VDD sg13_lv_pmos  w=0.5u l=2u     ; the kick: small, so that VBNC does not overshoot far
 
 * PRE=1: O1 to the driver's replica VGS

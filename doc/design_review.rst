@@ -221,7 +221,7 @@ twelve crossings).  Its findings, and what was done:
      - met at tt (4.9 mV); open at ff, 85 C (16.7 mV)
    * - RV-8 the kick does not fire when the bias arrives late at ff, 85 C
      - L
-     - k parked low in sleep, the VBN copy that holds it low 1/130 of a unit
+     - k parked low in sleep, the VBN copy that holds it low 1/67 of a unit
      - review scripts rerun on the final netlists: bias 9 us after EN, five corners
      - held: each corner reaches its operating point, the kick ends at 0 nA
    * - RV-9 the bias fixture cannot follow a supply ramp

@@ -24,7 +24,7 @@ tran 10n 12u
 * vos_mv = OUT - INP, each averaged over the run's last 1 us
 meas tran vo avg v(out) from=11u to=12u
 meas tran vi avg v(cm) from=11u to=12u
-if vi = 0
+if vi = 0 or vo = 0
   echo "offset: a measure failed"
   quit 1
 end
