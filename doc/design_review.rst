@@ -9,7 +9,7 @@ planned bias-generator change (RV-1 to RV-10, section 4).  Severity: S serious, 
 plan's reviews used O (ordinary operation), L (limits and mode changes) and B (budgets).
 
 Figures named "extracted" come from the sign-off run that README's results tables name (commit
-4cea64a), on the macro with the drawn core's extracted netlist (the other blocks schematic, with
+f2fc49d), on the macro with the drawn core's extracted netlist (the other blocks schematic, with
 estimated wire loads); "schematic" from ``signoff sim`` runs of 2026-12-25 with ``--schematic`` or
 before the core was drawn; "review" from the reviewer's scripts (section 4).
 

@@ -90,7 +90,7 @@ the review scripts named in the item.
     0.15 V).  Cause: O1's step couples through the output-side load cascode's gate-drain capacitance
     into a high-impedance VBPC.  Fix: a 0.07 pF MOS capacitor XCPC from VBPC to VDD and load cascodes
     of half the gate area; t_bias 1.0 to 1.2 us then (schematic); 0.95 to 1.47 us on the extracted
-    core in the sign-off run of 4cea64a.
+    core in the sign-off run of f2fc49d.
 
 17. **The new bias generator slept at 146 nA** (ff, 1.32 V, 85 C, against 100 nA).  Cause, by each
     device's current in an operating point of the sleeping macro: the follower XMNF (an NMOS with VDD
@@ -98,14 +98,14 @@ the review scripts named in the item.
     25 nA), the ENB-driven NMOS switches' gates (about 1.3 nA each), the load cascodes' leakage and the
     cascoded copies (7.7 nA per unit).  Fix: follower 0.5u/8u, NMOS switches 0.3u/0.3u, load cascodes
     13.5u wide, loads 20 um2 (3.375u/6u), the copies' cascodes 1 um long; 65.5 nA then (schematic), 67.1 nA on the extracted core in the
-    sign-off run of 4cea64a.
+    sign-off run of f2fc49d.
 
 18. **The buffer's loop gain fell to 73.5 dB at ff and ss, 85 C** (design review FC-2; the ac bench's
     gain at OUT = 0.3 V).  Cause: the driver (2u/2u) has a poor output resistance at VDS = 0.3 V, and
     the O1 window is narrow at 1.08 V.  Fix: the driver at the same density and 8u/8u; the buffer's
-    loop gain is at least 77.7 dB (schematic; 77.9 dB extracted, sign-off run of 4cea64a).  Its gate capacitance on O1 then dropped the phase margin to 54.9
+    loop gain is at least 77.7 dB (schematic; 77.9 dB extracted, sign-off run of f2fc49d).  Its gate capacitance on O1 then dropped the phase margin to 54.9
     deg at ff, 85 C; Rz went from 30 to 36 kohm (at least 65.6 deg
-    on the schematic, 63.7 deg extracted in the sign-off run of 4cea64a).
+    on the schematic, 63.7 deg extracted in the sign-off run of f2fc49d).
 
 19. **The start kick overshot VBNC to 0.77 V at ss, -40 C** (final 0.52 V) once the follower had
     raised IBIAS to 0.83 V there: the kick, sourced from IBIAS, ran until VBP's copy outweighed VBN's
