@@ -240,3 +240,68 @@ Also rerun on the final netlists with the reviewer's scripts (schematic, five co
 EN, EN glitched low for 40 ns, 13 forced starting states as transients and as ``.nodeset``
 solutions: every case reaches the one operating point of its corner (same VBNC, OUT and supply
 current), and the kick's current ends at 0 nA.
+
+5. Review of the planned bias-present flag (FC-8)
+-------------------------------------------------
+
+One fresh reviewer, given the specification and the planned change (a unit NMOS sink on VBN against
+an always-on weak PMOS pull-up, an inverter to BIAS_OK; the sequencer's READY gated by the
+synchronised flag), applied it to scratch copies of the schematic and worked the five corners and one
+crossing (fs, 1.32 V, -40 C) in simulation, with the sequencer in d_cosim.  It did not run the
+project's own benches, the extracted core or more than 10 mismatch draws.  Its findings, and what was
+built instead:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 6 30 25 25
+
+   * - finding
+     - sev.
+     - fix, or reason for none
+     - test or run
+     - status
+   * - RV3-1 the flag says "up" with the generator dead: VBN follows IBIAS whatever the loop does
+       (kick slip: READY at 5.0 us with OUT 0.3 V off at ss, -40 C)
+     - S
+     - the flag compares currents, not a level: one PMOS unit on VBP (carries current only when VBN
+       and VBNC both work) against a fraction of an NMOS unit on VBN
+     - RV3-TEST-1
+     - RV3-STATUS-1
+   * - RV3-2 the always-on pull-up costs 151 to 577 nA awake and trips at 240 to 767 nA of IBIAS
+       (a bias input 25% low read "absent" at ff, -40 C)
+     - S
+     - no always-on pull-up: the ratio decides, and a weak leaker holds the node only while the
+       flag is low
+     - RV3-TEST-2
+     - RV3-STATUS-2
+   * - RV3-3 no hysteresis: a mid-level flag drawing up to 8.7 uA, and the flag toggling in every
+       start at ff, -40 C and ss, -40 C (VBN undershoots 8 to 12%)
+     - S
+     - the leaker is switched off by the flag itself (rise and fall thresholds apart); a ratio is
+       not moved by an undershoot common to both lines
+     - RV3-TEST-3
+     - RV3-STATUS-3
+   * - RV3-4 READY gated by the flag alone rises before OUT is within 1 mV when the bias arrives late
+       (32.5 mV at tt) and stays high 0.96 us after the bias is lost
+     - S
+     - the sequencer holds its count, PRE and READY clear while the synchronised flag is low, so
+       the wake restarts when the bias returns; READY = counted flag AND the flag itself, so it falls
+       at once
+     - the logic bench (bias absent, late, lost at every count and with READY high, glitches,
+       random); RV3-TEST-4
+     - RV3-STATUS-4
+   * - RV3-5 18.9 nA more sleep current at ff, 1.32 V, 85 C (a sink's drain at VDD)
+     - M
+     - asleep, the flag's node is parked at VSS and both its legs are off
+     - row supply_off
+     - RV3-STATUS-5
+   * - RV3-6 the logic benches break on the new port
+     - M
+     - the Icarus bench drives BIAS_OK as the macro gives it; the wake bench's wrapper takes one
+       BIAS_OK per sequencer
+     - rows logic_bench, logic_reset, wake
+     - RV3-STATUS-6
+
+Found on the way, in the circuit as it was: awake with IBIAS absent the macro drew 435 nA at ff,
+1.32 V, 85 C and its nodes drifted on leakage (OUT between 0 and 0.29 V); the kick disarmed itself
+after 0.1 to 1 ms with no bias, and a bias arriving 150 us to 1.2 ms late still started within 1.7 us.

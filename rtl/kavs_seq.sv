@@ -2,17 +2,22 @@
 // kavs_seq.sv  -  wake-up sequencer: PRE and READY from EN
 //------------------------------------------------------------------------------
 // EN drives the analog macro directly; this block only makes PRE and READY.
-// Clock edges counted from EN's rise (an edge that coincides with it counted
-// as the first): PRE falls on edge N_PRE+2, or N_PRE+3 when EN lands inside
-// the first flop's capture window; READY rises N_RDY edges later.
+// Clock edges counted from the later of EN's rise and BIAS_OK's rise (an edge
+// that coincides with it counted as the first): PRE falls on edge N_PRE+2, or
+// N_PRE+3 when that rise lands inside the first flop's capture window; READY
+// rises N_RDY edges later.  BIAS_OK is the macro's bias-present flag (design
+// review FC-8, RV3-1 to RV3-4): it clears the count, PRE's end and READY
+// asynchronously, so while it is low PRE is high and READY low, when it falls
+// both change at once, and the wake starts again from the count's beginning
+// when it returns (its release passes a two-flop synchroniser first).
 
 `timescale 1ns/1ps
 
 module kavs_seq #(
     // Product values, from the bias and wake benches' worst cases over the five corners:
     // every bias line is within 1% at most 0.93 us after EN, so even the shortest PRE
-    // (EN just before a clock edge: 3 periods, 1.5 us, with N_PRE = 2) ends after it, with
-    // room; OUT is within 1 mV about 0.7 us after PRE falls, so READY, 5 cycles (2.5 us)
+    // (EN and BIAS_OK just before a clock edge: 3 periods, 1.5 us, with N_PRE = 2) ends
+    // after it, with room; OUT is within 1 mV about 0.7 us after PRE falls, so READY, 5 cycles (2.5 us)
     // later, has more than a microsecond in hand.
     // Other counts only at compile time: iverilog -P kavs_seq.N_PRE=... (mk/seq.mk).
     parameter integer N_PRE = 2,  // clock cycles of PRE after synchronised EN
@@ -21,6 +26,7 @@ module kavs_seq #(
     input  wire clk,    // bench clock, 2 MHz
     input  wire rst_n,  // asynchronous, active low
     input  wire en,     // macro enable, asynchronous to clk
+    input  wire bias_ok,// the macro's bias-present flag, asynchronous to clk
     output wire pre,
     output wire ready
 );
@@ -46,16 +52,35 @@ module kavs_seq #(
             en_s <= en_m;
         end
 
+    // The bias clear: EN low, reset, or BIAS_OK low.  Its release is
+    // asynchronous to clk only at the synchroniser below, whose first flop is
+    // the one that may go metastable; every other flop it clears keeps its
+    // cleared value until bok_s has risen.
+    wire bclr_n = clr_n & bias_ok;
+
+    // Two-flop synchroniser of BIAS_OK.
+    reg bok_m, bok_s;
+    always @(posedge clk or negedge bclr_n)
+        if (!bclr_n) begin
+            bok_m <= 1'b0;
+            bok_s <= 1'b0;
+        end else begin
+            bok_m <= 1'b1;
+            bok_s <= bok_m;
+        end
+
     // Cycle counter and the two sticky flags.  cnt counts clock edges with
-    // en_s high, so it reads k on the k-th edge after en_s rose.
+    // en_s and bok_s high, so it reads k on the k-th edge after both were
+    // high; the bias clear holds all three clear (the bias is not up:
+    // precharge on, count from the start again once it is).
     reg [W-1:0] cnt;
     reg         pre_done, rdy;
-    always @(posedge clk or negedge clr_n)
-        if (!clr_n) begin
+    always @(posedge clk or negedge bclr_n)
+        if (!bclr_n) begin
             cnt      <= {W{1'b0}};
             pre_done <= 1'b0;
             rdy      <= 1'b0;
-        end else if (en_s && !rdy) begin
+        end else if (en_s && bok_s && !rdy) begin
             cnt <= cnt + 1'b1;
             if (cnt == PRE_LAST) pre_done <= 1'b1;
             if (cnt == RDY_LAST) rdy      <= 1'b1;
@@ -65,7 +90,9 @@ module kavs_seq #(
     // pre_done is 0 whenever clr_n rises (it was cleared while clr_n was low),
     // so the rise is clean; it falls on a clock edge as pre_done sets; when
     // clr_n falls, it reaches the AND directly, while the clear must first go
-    // through the flop.
+    // through the flop.  BIAS_OK low clears pre_done, so PRE rises again with
+    // the loss (from a flop's output: no glitch).  READY is a flop output: it
+    // rises only on a clock edge and falls with any clear.
     assign pre   = clr_n & ~pre_done;
     assign ready = rdy;
 

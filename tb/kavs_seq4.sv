@@ -7,7 +7,7 @@
 //
 // d_cosim takes a vector's bits from its most significant bit down, in the
 // order the bench lists its nets:
-//   din  = {clk, rst_n, en1, en2, en3, en4}
+//   din  = {clk, rst_n, en1, en2, en3, en4, bias_ok1, bias_ok2, bias_ok3, bias_ok4}
 //   dout = {pre1, pre2, pre3, pre4, ready1, ready2, ready3, ready4}
 
 `timescale 1ns/1ps
@@ -17,14 +17,15 @@ module kavs_seq4 #(
     parameter integer N_PRE = 0,    // 0: kavs_seq's own default
     parameter integer N_RDY = 0     // 0: kavs_seq's own default
 ) (
-    input  wire [5:0] din,
+    input  wire [9:0] din,
     output wire [7:0] dout
 );
 
     // --- the input vector ---
-    wire       clk   = din[5];
-    wire       rst_n = din[4];
-    wire [3:0] en    = din[3:0];    // en[3] is case 1, en[0] case 4
+    wire       clk   = din[9];
+    wire       rst_n = din[8];
+    wire [3:0] en    = din[7:4];    // en[3] is case 1, en[0] case 4
+    wire [3:0] bok   = din[3:0];    // each macro's BIAS_OK, same order
 
     wire [3:0] pre, ready;          // same order as en
     assign dout = {pre, ready};
@@ -35,16 +36,16 @@ module kavs_seq4 #(
         for (k = 0; k < 4; k = k + 1) begin : c
             if (N_PRE > 0 && N_RDY > 0) begin : g
                 kavs_seq #(.N_PRE(N_PRE), .N_RDY(N_RDY)) u (
-                    .clk(clk), .rst_n(rst_n), .en(en[k]), .pre(pre[k]), .ready(ready[k]));
+                    .clk(clk), .rst_n(rst_n), .en(en[k]), .bias_ok(bok[k]), .pre(pre[k]), .ready(ready[k]));
             end else if (N_PRE > 0) begin : g
                 kavs_seq #(.N_PRE(N_PRE)) u (
-                    .clk(clk), .rst_n(rst_n), .en(en[k]), .pre(pre[k]), .ready(ready[k]));
+                    .clk(clk), .rst_n(rst_n), .en(en[k]), .bias_ok(bok[k]), .pre(pre[k]), .ready(ready[k]));
             end else if (N_RDY > 0) begin : g
                 kavs_seq #(.N_RDY(N_RDY)) u (
-                    .clk(clk), .rst_n(rst_n), .en(en[k]), .pre(pre[k]), .ready(ready[k]));
+                    .clk(clk), .rst_n(rst_n), .en(en[k]), .bias_ok(bok[k]), .pre(pre[k]), .ready(ready[k]));
             end else begin : g
                 kavs_seq u (
-                    .clk(clk), .rst_n(rst_n), .en(en[k]), .pre(pre[k]), .ready(ready[k]));
+                    .clk(clk), .rst_n(rst_n), .en(en[k]), .bias_ok(bok[k]), .pre(pre[k]), .ready(ready[k]));
             end
         end
     endgenerate

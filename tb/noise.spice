@@ -40,5 +40,10 @@ if en_10k_nv <= 0
 end
 echo "en_10k_nv = $&en_10k_nv"
 print all > noise_devices.txt
+* the input-referred spectrum, 10 Hz to 1 MHz, for the datasheet's plot (noise.raw)
+noise v(out) VINP dec 10 10 1meg
+setplot previous
+let en_nv = inoise_spectrum*1e9
+write noise.raw en_nv
 .endc
 .end

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 #------------------------------------------------------------------------------
-# results.py  -  README's results tables from the last sign-off runs
+# results.py  -  results tables of README and datasheet from sign-off runs
 #------------------------------------------------------------------------------
-"""Write README.md's results tables from the last `signoff run` of each configuration in RUNS."""
+"""Write the results tables of README.md and doc/datasheet.md from the last `signoff run` of each configuration in RUNS."""
 import csv
 import datetime
 import json
@@ -16,6 +16,7 @@ RUNS = {"kavsleepamp": os.path.join(ROOT, "build", "signoff", "kavsleepamp"),
         "kavs_core": os.path.join(ROOT, "build", "signoff", "kavs_core")}
 CORNERS = ["tt_1p20V_27C", "ss_1p08V_m40C", "ss_1p08V_85C", "ff_1p32V_85C", "ff_1p32V_m40C"]
 BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
+DOCS = ["README.md", "doc/datasheet.md"]     # each holds the markers once
 
 
 def fail(msg):
@@ -35,7 +36,11 @@ def view(config, figure):
     drawn = bool(cfg.get("library", {}).get("layout")) or any(
         c.get("layout") for c in cfg.get("cell", []))
     if "command" in bench:
-        return "layout" if config == "kavs_core" else "Icarus (logic)"
+        if config == "kavs_core":
+            return "layout"
+        return {"model": "model (fitted at the corner from extracted-core runs)",
+                "logic": "Icarus (logic); d_cosim with the model",
+                "flow": "routed netlist (ORFS)"}.get(bench["name"], "command")
     if not bench:
         return ""
     return "extracted core" if drawn else "schematic"
@@ -139,7 +144,7 @@ def table(config, head, dirty):
 
 
 def main():
-    """Put the tables between the markers BEGIN and END in README.md.
+    """Put the tables between the markers BEGIN and END in README.md and the datasheet.
 
     Exits 1 when a report, its values or the markers are missing, so that a
     stale or partial table is never written.
@@ -156,16 +161,23 @@ def main():
         out += ["**%s**" % config, ""] + lines + [""]
         stamps.append(stamp.isoformat())
     table_text = "\n".join(out).rstrip()
-    path = os.path.join(ROOT, "README.md")
-    with open(path) as fh:
-        text = fh.read()
-    if BEGIN not in text or END not in text:
-        fail("README.md lacks the markers %s ... %s" % (BEGIN, END))
-    a, rest = text.split(BEGIN, 1)
-    _, b = rest.split(END, 1)
-    with open(path, "w") as fh:
-        fh.write(a + BEGIN + "\n" + table_text + "\n" + END + b)
-    print("results: README.md tables written from the reports of %s" % ", ".join(stamps))
+    # README.md and the datasheet carry the same tables; both are read before either is written
+    texts = {}
+    for name in DOCS:
+        path = os.path.join(ROOT, name)
+        try:
+            with open(path) as fh:
+                texts[path] = fh.read()
+        except OSError as e:
+            fail("cannot read %s (%s)" % (name, e))
+        if BEGIN not in texts[path] or END not in texts[path]:
+            fail("%s lacks the markers %s ... %s" % (name, BEGIN, END))
+    for path, text in texts.items():
+        a, rest = text.split(BEGIN, 1)
+        _, b = rest.split(END, 1)
+        with open(path, "w") as fh:
+            fh.write(a + BEGIN + "\n" + table_text + "\n" + END + b)
+    print("results: %s tables written from the reports of %s" % (" and ".join(DOCS), ", ".join(stamps)))
 
 
 if __name__ == "__main__":

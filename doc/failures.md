@@ -149,3 +149,28 @@ the review scripts named in the item.
     in as a listed miss in signoff/pending, and kavs_core.toml plants it too, where LVS catches it
     (the drawn layout no longer matches the slipped schematic).
 
+25. **The stock flow stopped at the power grid on a small core** (flow/run.sh, first floorplans of
+    kavs_seq: PDN-0185, "Insufficient width (30.72 um) to add straps on layer TopMetal1", then
+    52.92 um on TopMetal2 with a 54.7 x 56.7 um core).  Cause: the platform's grid puts 2.2 um
+    TopMetal1 and TopMetal2 straps 13.6 um in from the core edge on a 75.6 um pitch, which needs a
+    core of about 57 um each way; 590 um2 of cells alone would fit a 30 um core.  Fix: a fixed
+    60.48 x 60.48 um core (16 rows of 126 sites, about 18% full) in a 95.04 x 98.28 um die; the
+    core's lower edge on the row grid (18.90 um), which the floorplan had snapped.
+
+26. **Icarus refused the kit's cell Verilog** (the reset test on the routed netlist: 68 lines
+    "sorry: ifnone with an edge-sensitive path is not supported", iverilog 13).  Cause: the kit's
+    specify blocks pair each conditioned edge path with an `ifnone` one; every path delay there is
+    0.0.  Fix: flow/run.sh simulates a run-time copy (build/flow/sim/) without the `ifnone` lines;
+    the conditioned paths, the timing checks and their delayed signals stay.  That the zero-delay
+    netlist does not race through its clock buffers is checked, not assumed: each count's PRE and
+    READY edges on the routed netlist must equal the RTL's.
+
+27. **READY came back high between clock edges after a short bias loss** (rtl/kavs_seq.sv, first
+    cut of the bias_ok input; found by the routed netlist's reset bench run on a probe: BIAS_OK low
+    from 6.8 to 7.4 us, READY high again at 7.4 us, between edges, until the count's clear two
+    edges later).  Cause: READY was the counted flag AND the raw flag, while the count was cleared
+    only through the flag's two-flop synchroniser; a loss seen by one or two edges let the old
+    flag through when BIAS_OK returned.  Fix: BIAS_OK low clears the count, PRE's end and READY
+    asynchronously (its release passes the synchroniser first), and READY is a flop output; the
+    Icarus bench now drives losses of 0.1 to 4.1 cycles and glitches between edges, and checks
+    that PRE rises and READY falls at once with each.
