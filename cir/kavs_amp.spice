@@ -4,11 +4,11 @@
 .include kavs_core.spice
 .include kavs_cs.spice
 .include kavs_pd.spice
-.subckt kavs_amp VDD VSS IBIAS INP INN OUT EN PRE
+.subckt kavs_amp VDD VSS IBIAS INP INN OUT EN PRE BIAS_OK
 
 XC  VDD VSS IBIAS INP INN O1 VBP VBPC VBN VBNC VPRE LG kavs_core
 XS  VDD VSS O1 OUT VBP kavs_cs
-XP  VDD VSS EN PRE IBIAS VBP VBPC VBN VBNC LG O1 VPRE kavs_pd
+XP  VDD VSS EN PRE IBIAS VBP VBPC VBN VBNC LG O1 VPRE BIAS_OK kavs_pd
 XW  VSS O1 VBP VBPC VBN VBNC LG VPRE IBIAS INP INN kavs_wires
 
 .ends kavs_amp
@@ -18,9 +18,9 @@ XW  VSS O1 VBP VBPC VBN VBNC LG VPRE IBIAS INP INN kavs_wires
 * of its own, so that a bench can build the macro at deck level and probe the core.
 .subckt kavs_wires VSS O1 VBP VBPC VBN VBNC LG VPRE IBIAS INP INN
 CWO1  O1    VSS  10f   ; estimate, 100 um: core edge to the driver and the PRE switch
-CWBP  VBP   VSS  10f   ; estimate, 100 um: to the stage-2 load and the parking switch
+CWBP  VBP   VSS  11f   ; estimate, 110 um: to the stage-2 load, the parking switch, the kick and the flag
 CWBPC VBPC  VSS  5f    ; estimate, 50 um: to the parking switch
-CWBN  VBN   VSS  5f    ; estimate, 50 um: to the parking switch and the kick
+CWBN  VBN   VSS  6f    ; estimate, 60 um: to the parking switch, the kick and the flag
 CWBNC VBNC  VSS  5f    ; estimate, 50 um: to the parking switch and the kick
 CWLG  LG    VSS  5f    ; estimate, 50 um: to the parking switch
 CWPRE VPRE  VSS  5f    ; estimate, 50 um: to the PRE switch

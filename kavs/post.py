@@ -320,7 +320,227 @@ def bench_core(d):
             ("margin_mv", min(mn, mp) * 1e3)]
 
 
-BENCHES = {"ac": bench_ac, "wake": bench_wake, "bias": bench_bias, "core": bench_core}
+def crossings(t, v, level):
+    """Times at which v crosses `level`, either way, interpolated linearly: a
+    sample exactly on the level counts as the far side's."""
+    t = np.asarray(t, dtype=float)
+    hi = np.asarray(v, dtype=float) >= level
+    idx = np.nonzero(hi[1:] != hi[:-1])[0]
+    out = []
+    for j in idx:
+        v0, v1 = float(v[j]), float(v[j + 1])
+        a = (level - v0) / (v1 - v0) if v1 != v0 else 0.0
+        out.append((float(t[j] + a * (t[j + 1] - t[j])), bool(hi[j + 1])))
+    return out
+
+
+def _after(t, v, t0):
+    keep = np.asarray(t) >= t0
+    return np.asarray(t)[keep], np.asarray(v)[keep]
+
+
+def time_in_band(t, v, lo, hi):
+    """Total time v spends strictly between lo and hi, v linear between samples."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    v0, v1, dt = v[:-1], v[1:], np.diff(t)
+    a, b = np.minimum(v0, v1), np.maximum(v0, v1)
+    flat = b == a
+    span = np.where(flat, 1.0, b - a)
+    share = np.where(flat, ((a > lo) & (a < hi)).astype(float),
+                     np.clip(np.minimum(b, hi) - np.maximum(a, lo), 0.0, None) / span)
+    return float(np.sum(share * dt))
+
+
+def bench_flag(d):
+    """DIR/flag.raw: exactly one transient plot, time, en, ok_a, ok_b, ok_c
+    (the three macros' BIAS_OK), okp_c (C's comparator node), ib_a (A's bias
+    input current, A), idd_flag (the replicas of B's flag branches from VDD, A)
+    and idd_c (C's supply current, A).  DIR/flag.txt: vdd, t_en, t_ramp0,
+    t_peak, t_ramp1 (A's reference ramp: start, peak, end), t_settle (B settled).
+
+    Logic level: vdd/2.  Prints
+      ib_up_ua      A's bias input at BIAS_OK's first rise after t_en
+      ib_dn_ua      A's bias input at BIAS_OK's first fall after t_peak
+      hyst_ratio    ib_up / ib_dn
+      ramp_edges    BIAS_OK's edges on A from t_en to the end (one up, one down)
+      start_edges   BIAS_OK's edges on B from t_en to the end (one)
+      t_flag_us     B's BIAS_OK rise after t_en
+      mid_ns        the time A's and B's BIAS_OK spend between 10% and 90% of vdd
+                    after t_en, both added
+      idd_na        the flag's awake current on B, mean over t_settle .. +5 us
+      absent_pct    C's highest BIAS_OK after t_en, in % of vdd
+      absent_okp_v  C's highest OKP after t_en
+      absent_us     how long C was held awake without its bias input
+      idd_absent_na C's supply current, mean over the run's last 10 us
+    """
+    path = os.path.join(d, "flag.raw")
+    p = _only(_plots(path), path, "transient")
+    t = _tran(p, path)
+    prm = read_params(os.path.join(d, "flag.txt"),
+                      ("vdd", "t_en", "t_ramp0", "t_peak", "t_ramp1", "t_settle"))
+    vdd, t_en = prm["vdd"], prm["t_en"]
+    if not vdd > 0:
+        raise PostError("flag.txt: vdd = %g" % vdd)
+    p.get("en")           # in the contract; the edge time comes from flag.txt
+    ok_a, ok_b, ok_c = p.get("ok_a"), p.get("ok_b"), p.get("ok_c")
+    okp_c, ib_a = p.get("okp_c"), p.get("ib_a")
+    idd_flag, idd_c = p.get("idd_flag"), p.get("idd_c")
+    t_end = t[-1]
+    if t_end < prm["t_ramp1"] or prm["t_settle"] + 5e-6 > t_end:
+        raise PostError("the run ends at %.4g s, before the ramp or the settled window" % t_end)
+    lvl = vdd / 2
+    try:
+        ta, va = _after(t, ok_a, t_en)
+        ea = crossings(ta, va, lvl)
+        up = [x for x, r in ea if r]
+        dn = [x for x, r in ea if not r and x >= prm["t_peak"]]
+        if not up:
+            raise MeasureError("BIAS_OK of A never rises on the ramp")
+        if not dn:
+            raise MeasureError("BIAS_OK of A never falls on the ramp down")
+        ib_up = value_at(t, ib_a, up[0])
+        ib_dn = value_at(t, ib_a, dn[0])
+        if not ib_dn > 0:
+            raise MeasureError("BIAS_OK of A falls at IBIAS = %.4g A" % ib_dn)
+        tb, vb = _after(t, ok_b, t_en)
+        eb = crossings(tb, vb, lvl)
+        if not eb or not eb[0][1]:
+            raise MeasureError("BIAS_OK of B does not rise first after EN")
+        mid = (time_in_band(ta, va, 0.1 * vdd, 0.9 * vdd)
+               + time_in_band(tb, vb, 0.1 * vdd, 0.9 * vdd))
+        idd = time_mean(t, idd_flag, prm["t_settle"], prm["t_settle"] + 5e-6)
+        idd_abs = time_mean(t, idd_c, t_end - 10e-6, t_end)
+        out = [("ib_up_ua", ib_up * 1e6), ("ib_dn_ua", ib_dn * 1e6),
+               ("hyst_ratio", ib_up / ib_dn), ("ramp_edges", len(ea)),
+               ("start_edges", len(eb)), ("t_flag_us", (eb[0][0] - t_en) * 1e6),
+               ("mid_ns", mid * 1e9), ("idd_na", idd * 1e9),
+               ("absent_pct", 100.0 * max_after(t, ok_c, t_en) / vdd),
+               ("absent_okp_v", max_after(t, okp_c, t_en)),
+               ("absent_us", (t_end - t_en) * 1e6),
+               ("idd_absent_na", idd_abs * 1e9)]
+    except MeasureError as e:
+        raise PostError(str(e)) from None
+    return out
+
+
+def _rises(t, v, level, t_from=None, t_to=None):
+    """Rising crossings of v through `level` (times) within t_from .. t_to."""
+    out = [x for x, up in crossings(t, v, level) if up]
+    return [x for x in out if (t_from is None or x >= t_from) and (t_to is None or x <= t_to)]
+
+
+def _falls(t, v, level, t_from=None):
+    return [x for x, up in crossings(t, v, level) if not up and (t_from is None or x >= t_from)]
+
+
+SEQ_TIMES = ("vdd", "vin", "t_en", "t_ib", "t_int", "t_ret", "t_off_c", "t_on_c", "t_off_d")
+IDD_WINDOW = 5e-6         # s: the currents of cases a and d, mean over the run's last 5 us
+
+
+def bench_seqcases(d):
+    """DIR/seqcases.raw: exactly one transient plot, time and for k = 1..4
+    out{k}, en{k}, pre{k}, ready{k}, bias_ok{k}; idd_a, idd_d (cases a and d's
+    supply currents, A).  DIR/seqcases.txt: vdd, vin, t_en (every case's EN
+    rise), t_ib (case b's bias input arrives), t_int, t_ret (case b's bias
+    input off and back), t_off_c, t_on_c (case c's EN low and back), t_off_d
+    (case d's EN fall).  Case a is k = 1, b 2, c 3, d 4.
+
+    Logic level vdd/2; settled OUT: its mean over the run's last 1 us; a READY
+    "rise" is a rising crossing.  Prints
+      a_ready_rises   case a's READY rises (bias input absent)
+      a_bias_ok_pct   case a's highest BIAS_OK after t_en, in % of vdd
+      a_idd_na        case a's supply current, mean over the last 5 us
+      b_ready_rises   case b's READY rises (two: before and after t_int)
+      b_ready1_us     case b's first READY rise after t_ib
+      b_err1_mv       |OUT - settled| of case b at its first READY rise
+      b_fall_us       case b's first READY fall after t_int, from t_int
+      b_stale_mv      case b's largest |OUT - settled| from t_int to that fall
+      b_err2_mv       |OUT - settled| of case b at its first READY rise after the fall
+      c_ready_rises   case c's READY rises (one)
+      c_err_mv        |OUT - settled| of case c at its READY rise
+      d_ready_rises   case d's READY rises (none)
+      d_pre_fall_ns   case d's PRE fall after its EN fall (both at the pins)
+      d_idd_na        case d's supply current, mean over the last 5 us
+      err_mv          the largest of b_err1_mv, b_err2_mv and c_err_mv
+    """
+    path = os.path.join(d, "seqcases.raw")
+    p = _only(_plots(path), path, "transient")
+    t = _tran(p, path)
+    prm = read_params(os.path.join(d, "seqcases.txt"), SEQ_TIMES)
+    vdd = prm["vdd"]
+    if not vdd > 0:
+        raise PostError("seqcases.txt: vdd = %g" % vdd)
+    w = {}
+    for k in range(1, NCASES + 1):
+        for n in ("out", "en", "pre", "ready", "bias_ok"):
+            w["%s%d" % (n, k)] = p.get("%s%d" % (n, k))
+    idd_a, idd_d = p.get("idd_a"), p.get("idd_d")
+    t_end = t[-1]
+    if t_end - SETTLE_WINDOW < prm["t_ret"] or t_end - IDD_WINDOW < prm["t_off_d"]:
+        raise PostError("the run ends at %.4g s, too soon after the cases' last events" % t_end)
+    lvl = vdd / 2
+    t_en = prm["t_en"]
+    try:
+        def settled(k):
+            return time_mean(t, w["out%d" % k], t_end - SETTLE_WINDOW, t_end)
+
+        def err_at(k, tx):
+            return abs(value_at(t, w["out%d" % k], tx) - settled(k))
+
+        # a: no bias input
+        a_rises = _rises(t, w["ready1"], lvl)
+        a_ok = 100.0 * max_after(t, w["bias_ok1"], t_en) / vdd
+        a_idd = time_mean(t, idd_a, t_end - IDD_WINDOW, t_end)
+        # b: late, then interrupted
+        b_rises = _rises(t, w["ready2"], lvl)
+        first = [x for x in b_rises if x < prm["t_int"]]
+        if not first:
+            raise MeasureError("case b: READY does not rise before the interruption")
+        falls = _falls(t, w["ready2"], lvl, prm["t_int"])
+        if not falls:
+            raise MeasureError("case b: READY does not fall after the interruption")
+        again = [x for x in b_rises if x > falls[0]]
+        if not again:
+            raise MeasureError("case b: READY does not rise again after the interruption")
+        keep = (t >= prm["t_int"]) & (t <= falls[0])
+        sb = settled(2)
+        stale = float(np.max(np.abs(w["out2"][keep] - sb))) if keep.any() else 0.0
+        stale = max(stale, err_at(2, prm["t_int"]), err_at(2, falls[0]))
+        b_err1, b_err2 = err_at(2, first[0]), err_at(2, again[0])
+        # c: EN toggled
+        c_rises = _rises(t, w["ready3"], lvl)
+        if not c_rises:
+            raise MeasureError("case c: READY never rises")
+        c_err = err_at(3, c_rises[0])
+        # d: EN falls before READY
+        d_rises = _rises(t, w["ready4"], lvl)
+        en_falls = _falls(t, w["en4"], lvl, prm["t_off_d"])
+        if not en_falls:
+            raise MeasureError("case d: EN does not fall after t_off_d")
+        if not value_at(t, w["pre4"], en_falls[0]) > lvl:
+            raise MeasureError("case d: PRE is already low when EN falls")
+        pre_falls = _falls(t, w["pre4"], lvl, en_falls[0])
+        if not pre_falls:
+            raise MeasureError("case d: PRE does not fall after EN")
+        d_idd = time_mean(t, idd_d, t_end - IDD_WINDOW, t_end)
+        out = [("a_ready_rises", len(a_rises)), ("a_bias_ok_pct", a_ok),
+               ("a_idd_na", a_idd * 1e9),
+               ("b_ready_rises", len(b_rises)), ("b_ready1_us", (first[0] - prm["t_ib"]) * 1e6),
+               ("b_err1_mv", b_err1 * 1e3), ("b_fall_us", (falls[0] - prm["t_int"]) * 1e6),
+               ("b_stale_mv", stale * 1e3), ("b_err2_mv", b_err2 * 1e3),
+               ("c_ready_rises", len(c_rises)), ("c_err_mv", c_err * 1e3),
+               ("d_ready_rises", len(d_rises)),
+               ("d_pre_fall_ns", (pre_falls[0] - en_falls[0]) * 1e9),
+               ("d_idd_na", d_idd * 1e9),
+               ("err_mv", max(b_err1, b_err2, c_err) * 1e3)]
+    except MeasureError as e:
+        raise PostError(str(e)) from None
+    return out
+
+
+BENCHES = {"ac": bench_ac, "wake": bench_wake, "bias": bench_bias, "core": bench_core,
+           "flag": bench_flag, "seqcases": bench_seqcases}
 
 
 def main(argv=None):

@@ -14,13 +14,14 @@
 `timescale 1ns/1ps
 
 module kavs_seq #(
-    // Product values, from the bias and wake benches' worst cases over the five corners:
-    // every bias line is within 1% at most 0.93 us after EN, so even the shortest PRE
-    // (EN and BIAS_OK just before a clock edge: 3 periods, 1.5 us, with N_PRE = 2) ends
-    // after it, with room; OUT is within 1 mV about 0.7 us after PRE falls, so READY, 5 cycles (2.5 us)
-    // later, has more than a microsecond in hand.
+    // Product values, from the bias, flag and wake benches' worst cases over the five
+    // corners (extracted core): every bias line is within 1% at most 1.47 us after EN and
+    // BIAS_OK rises 0.56 to 1.08 us after EN, so even the shortest PRE (BIAS_OK just before
+    // a clock edge: 1.5 us after it, with N_PRE = 2) ends after the lines have settled;
+    // OUT is within 1 mV at most about 0.9 us after PRE falls, so READY, 5 cycles (2.5 us)
+    // later, has more than a microsecond and a half in hand.
     // Other counts only at compile time: iverilog -P kavs_seq.N_PRE=... (mk/seq.mk).
-    parameter integer N_PRE = 2,  // clock cycles of PRE after synchronised EN
+    parameter integer N_PRE = 2,  // clock cycles of PRE after synchronised EN and BIAS_OK
     parameter integer N_RDY = 5   // clock cycles from PRE's fall to READY
 ) (
     input  wire clk,    // bench clock, 2 MHz

@@ -31,19 +31,22 @@
 * Clock rising edges at 0, 0.5 us, 1 us, ... (1 ns edges).
 vclk clk_a 0 PULSE(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
 vrst rst_a 0 {vdd}
+* BIAS_OK held high: this bench checks the count from EN alone (the flag's
+* cases run with the macro in tb/seqcases.spice).
+vbok bok_a 0 {vdd}
 ven en_a 0 PWL(0 0 {t_on1} 0 {t_on1+1n} {vdd} {t_off1} {vdd} {t_off1+1n} 0
 +              {t_on2} 0 {t_on2+1n} {vdd} {t_off2} {vdd} {t_off2+1n} 0)
 
 * ---- Analog to digital ----
 * One threshold at mid-supply: in_low = in_high leaves no band where the
 * bridge outputs unknown, which Icarus would see as a 0->x->1 double edge.
-aadc [clk_a rst_a en_a] [clk rst_n en] adcb
+aadc [clk_a rst_a en_a bok_a] [clk rst_n en bias_ok] adcb
 .model adcb adc_bridge in_low='0.5*vdd' in_high='0.5*vdd' rise_delay=1n fall_delay=1n
 
 * ---- The sequencer: ports in the module's order, inputs then outputs ----
 * Keep the vvp path lower case: ngspice 45 lowercases a .model card's strings
 * (the root given to cd keeps its case).
-adut [clk rst_n en] [pre ready] seqmod
+adut [clk rst_n en bias_ok] [pre ready] seqmod
 .model seqmod d_cosim delay=1n simulation="ivlng" sim_args=["build/seq/kavs_seq.vvp"]
 
 * ---- Digital to analog, with a small RC load on each copy ----

@@ -27,7 +27,8 @@ XS6 0  inp6 0 kavs_src
 * enabled: 0.3 V unity-gain buffer, 5 pF
 VDD1 vdd1 0 {vdd}
 XI1 vdd1 ib1 ibias_fix
-X1  vdd1 0 ib1 inp1 out1 out1 en pre kavs_amp
+X1  vdd1 0 ib1 inp1 out1 out1 en pre ok1 kavs_amp
+CF1 ok1 0 2f   ; a flop's input
 CL1 out1 0 5p
 * disabled (bias off, EN = PRE = 0), buffers with OUT held: INP at 0.3 V, OUT
 * low, at the input common mode and high.  Sleep is checked with OUT anywhere:
@@ -35,24 +36,29 @@ CL1 out1 0 5p
 * the input pair (design review).
 VDD2 vdd2 0 {vdd}
 XI2 vdd2 ib2 ibias_fix ion=0
-X2  vdd2 0 ib2 inp2 o2 o2 en0 pre0 kavs_amp
+X2  vdd2 0 ib2 inp2 o2 o2 en0 pre0 ok2 kavs_amp
+CF2 ok2 0 2f   ; a flop's input
 VO2 o2 0 0
 VDD3 vdd3 0 {vdd}
 XI3 vdd3 ib3 ibias_fix ion=0
-X3  vdd3 0 ib3 inp3 o3 o3 en0 pre0 kavs_amp
+X3  vdd3 0 ib3 inp3 o3 o3 en0 pre0 ok3 kavs_amp
+CF3 ok3 0 2f   ; a flop's input
 VO3 o3 0 0.3
 VDD4 vdd4 0 {vdd}
 XI4 vdd4 ib4 ibias_fix ion=0
-X4  vdd4 0 ib4 inp4 o4 o4 en0 pre0 kavs_amp
+X4  vdd4 0 ib4 inp4 o4 o4 en0 pre0 ok4 kavs_amp
+CF4 ok4 0 2f   ; a flop's input
 VO4 o4 0 {vdd}
 * disabled, INP at 0 V, OUT low and high
 VDD5 vdd5 0 {vdd}
 XI5 vdd5 ib5 ibias_fix ion=0
-X5  vdd5 0 ib5 inp5 o5 o5 en0 pre0 kavs_amp
+X5  vdd5 0 ib5 inp5 o5 o5 en0 pre0 ok5 kavs_amp
+CF5 ok5 0 2f   ; a flop's input
 VO5 o5 0 0
 VDD6 vdd6 0 {vdd}
 XI6 vdd6 ib6 ibias_fix ion=0
-X6  vdd6 0 ib6 inp6 o6 o6 en0 pre0 kavs_amp
+X6  vdd6 0 ib6 inp6 o6 o6 en0 pre0 ok6 kavs_amp
+CF6 ok6 0 2f   ; a flop's input
 VO6 o6 0 {vdd}
 .control
 set num_threads=1

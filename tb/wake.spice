@@ -6,6 +6,7 @@
 * each woken by its own kavs_seq.  Writes wake.raw and wake.txt; kavs.post
 * prints t_wake_us, t_ready_us, ready_err_mv, ready_margin_us, fold_peak_mv,
 * t_pre_us, wake_case and out_err_mv (worst case each).
+* Each macro's BIAS_OK goes back to its own kavs_seq (design review FC-8).
 * Needs build/seq/kavs_seq4.vvp (make seq), opened by a path relative to $ROOT.
 .include ../cir/kavs_amp.spice
 .include ibias.inc
@@ -33,12 +34,14 @@ VEN3 en3 0 PWL(0 0 {t2} 0 {t2+1n} {vdd})
 VEN4 en4 0 PWL(0 0 {t2} 0 {t2+1n} {vdd})
 
 * --- four kavs_seq in one Icarus simulation behind one input and one output
-* vector (tb/kavs_seq4.sv): ivlng runs one simulation a process ---
+* vector (tb/kavs_seq4.sv): ivlng runs one simulation a process; din is
+* {clk, rst_n, en1..en4, bias_ok1..bias_ok4} ---
 * Keep one threshold at mid-supply: an unknown band would give Icarus a 0-x-1,
 * two edges.
-AADC [clk_a rst_a en1 en2 en3 en4] [clk rst_n d_en1 d_en2 d_en3 d_en4] adcb
+AADC [clk_a rst_a en1 en2 en3 en4 ok1 ok2 ok3 ok4]
++    [clk rst_n d_en1 d_en2 d_en3 d_en4 d_ok1 d_ok2 d_ok3 d_ok4] adcb
 .model adcb adc_bridge in_low='0.5*vdd' in_high='0.5*vdd' rise_delay=1n fall_delay=1n
-ASEQ [clk rst_n d_en1 d_en2 d_en3 d_en4]
+ASEQ [clk rst_n d_en1 d_en2 d_en3 d_en4 d_ok1 d_ok2 d_ok3 d_ok4]
 +    [d_pre1 d_pre2 d_pre3 d_pre4 d_rdy1 d_rdy2 d_rdy3 d_rdy4] seqmod
 .model seqmod d_cosim delay=1n simulation="ivlng" sim_args=["build/seq/kavs_seq4.vvp"]
 ADAC [d_pre1 d_pre2 d_pre3 d_pre4 d_rdy1 d_rdy2 d_rdy3 d_rdy4]
@@ -56,7 +59,8 @@ XS1 vin inp1 0 kavs_src
 * case 1: the macro built at deck level (as kavs_amp), so that the core's inner nets can be probed
 XC1  vdd 0 ib1 inp1 o1 o1_1 vbp1 vbpc1 vbn1 vbnc1 vpre1 lg1 kavs_core
 XCS1 vdd 0 o1_1 o1 vbp1 kavs_cs
-XPD1 vdd 0 enp1 prep1 ib1 vbp1 vbpc1 vbn1 vbnc1 lg1 o1_1 vpre1 kavs_pd
+XPD1 vdd 0 enp1 prep1 ib1 vbp1 vbpc1 vbn1 vbnc1 lg1 o1_1 vpre1 ok1 kavs_pd
+CF1  ok1 0 2f   ; a flop's input
 XW1  0 o1_1 vbp1 vbpc1 vbn1 vbnc1 lg1 vpre1 ib1 inp1 o1 kavs_wires
 C1  o1 0 5p
 S1  o1 0 0 en1 hold
@@ -67,7 +71,8 @@ XS2 vin inp2 0 kavs_src
 * case 2: the macro built at deck level (as kavs_amp), so that the core's inner nets can be probed
 XC2  vdd 0 ib2 inp2 o2 o1_2 vbp2 vbpc2 vbn2 vbnc2 vpre2 lg2 kavs_core
 XCS2 vdd 0 o1_2 o2 vbp2 kavs_cs
-XPD2 vdd 0 enp2 prep2 ib2 vbp2 vbpc2 vbn2 vbnc2 lg2 o1_2 vpre2 kavs_pd
+XPD2 vdd 0 enp2 prep2 ib2 vbp2 vbpc2 vbn2 vbnc2 lg2 o1_2 vpre2 ok2 kavs_pd
+CF2  ok2 0 2f   ; a flop's input
 XW2  0 o1_2 vbp2 vbpc2 vbn2 vbnc2 lg2 vpre2 ib2 inp2 o2 kavs_wires
 C2  o2 0 5p
 S2  o2 vdd 0 en2 hold
@@ -78,7 +83,8 @@ XS3 vin inp3 0 kavs_src
 * case 3: the macro built at deck level (as kavs_amp), so that the core's inner nets can be probed
 XC3  vdd 0 ib3 inp3 o3 o1_3 vbp3 vbpc3 vbn3 vbnc3 vpre3 lg3 kavs_core
 XCS3 vdd 0 o1_3 o3 vbp3 kavs_cs
-XPD3 vdd 0 enp3 prep3 ib3 vbp3 vbpc3 vbn3 vbnc3 lg3 o1_3 vpre3 kavs_pd
+XPD3 vdd 0 enp3 prep3 ib3 vbp3 vbpc3 vbn3 vbnc3 lg3 o1_3 vpre3 ok3 kavs_pd
+CF3  ok3 0 2f   ; a flop's input
 XW3  0 o1_3 vbp3 vbpc3 vbn3 vbnc3 lg3 vpre3 ib3 inp3 o3 kavs_wires
 C3  o3 0 5p
 S3  o3 0 0 en3 hold
@@ -89,7 +95,8 @@ XS4 vin inp4 0 kavs_src
 * case 4: the macro built at deck level (as kavs_amp), so that the core's inner nets can be probed
 XC4  vdd 0 ib4 inp4 o4 o1_4 vbp4 vbpc4 vbn4 vbnc4 vpre4 lg4 kavs_core
 XCS4 vdd 0 o1_4 o4 vbp4 kavs_cs
-XPD4 vdd 0 enp4 prep4 ib4 vbp4 vbpc4 vbn4 vbnc4 lg4 o1_4 vpre4 kavs_pd
+XPD4 vdd 0 enp4 prep4 ib4 vbp4 vbpc4 vbn4 vbnc4 lg4 o1_4 vpre4 ok4 kavs_pd
+CF4  ok4 0 2f   ; a flop's input
 XW4  0 o1_4 vbp4 vbpc4 vbn4 vbnc4 lg4 vpre4 ib4 inp4 o4 kavs_wires
 C4  o4 0 5p
 S4  o4 vdd 0 en4 hold
@@ -104,7 +111,7 @@ if $vvp_ok = 0
   echo "wake: no build/seq/kavs_seq4.vvp under the project root (make seq)"
   quit 1
 end
-save v(o1) v(o2) v(o3) v(o4) v(enp1) v(enp2) v(enp3) v(enp4) v(prep1) v(prep2) v(prep3) v(prep4) v(rdy1) v(rdy2) v(rdy3) v(rdy4) v(xc1.xf.fa) v(xc1.xf.fb) v(xc2.xf.fa) v(xc2.xf.fb) v(xc3.xf.fa) v(xc3.xf.fb) v(xc4.xf.fa) v(xc4.xf.fb)
+save v(o1) v(o2) v(o3) v(o4) v(ok1) v(ok2) v(ok3) v(ok4) v(enp1) v(enp2) v(enp3) v(enp4) v(prep1) v(prep2) v(prep3) v(prep4) v(rdy1) v(rdy2) v(rdy3) v(rdy4) v(xc1.xf.fa) v(xc1.xf.fb) v(xc2.xf.fa) v(xc2.xf.fb) v(xc3.xf.fa) v(xc3.xf.fb) v(xc4.xf.fa) v(xc4.xf.fb)
 tran 5n $&tstop 0 10n
 cd $here
 * EN and PRE as the macro's pins see them, after the inverter buffers
@@ -132,7 +139,11 @@ let fa3 = v(xc3.xf.fa)
 let fb3 = v(xc3.xf.fb)
 let fa4 = v(xc4.xf.fa)
 let fb4 = v(xc4.xf.fb)
-write wake.raw out1 out2 out3 out4 en1 en2 en3 en4 pre1 pre2 pre3 pre4 ready1 ready2 ready3 ready4 fa1 fb1 fa2 fb2 fa3 fb3 fa4 fb4
+let bias_ok1 = v(ok1)
+let bias_ok2 = v(ok2)
+let bias_ok3 = v(ok3)
+let bias_ok4 = v(ok4)
+write wake.raw out1 out2 out3 out4 en1 en2 en3 en4 pre1 pre2 pre3 pre4 ready1 ready2 ready3 ready4 fa1 fb1 fa2 fb2 fa3 fb3 fa4 fb4 bias_ok1 bias_ok2 bias_ok3 bias_ok4
 echo "vdd = $&vdd" > wake.txt
 echo "vin = $&vin" >> wake.txt
 echo "t_en1 = $&t1" >> wake.txt

@@ -202,3 +202,71 @@ def test_core(tmp_path):
     for k in got:
         assert got[k] == pytest.approx(e[k], abs=1.0), k
     assert got["margin_mv"] == min(got["margin_n_mv"], got["margin_p_mv"])
+
+
+SEQCASES = ["a_ready_rises", "a_bias_ok_pct", "a_idd_na", "b_ready_rises", "b_ready1_us",
+            "b_err1_mv", "b_fall_us", "b_stale_mv", "b_err2_mv", "c_ready_rises", "c_err_mv",
+            "d_ready_rises", "d_pre_fall_ns", "d_idd_na", "err_mv"]
+
+
+def test_seqcases(tmp_path):
+    """The four cases around BIAS_OK (tb/seqcases.spice), on a synthetic run with known edges."""
+    rc, out, err = run("seqcases", lay(tmp_path, {"seqcases.ngraw": "seqcases.raw",
+                                                  "seqcases.txt": "seqcases.txt"}))
+    assert rc == 0, err
+    got = figures(out)
+    e = expected("seqcases.json")["printed"]
+    assert list(got) == SEQCASES
+    for k in ("a_ready_rises", "b_ready_rises", "c_ready_rises", "d_ready_rises"):
+        assert got[k] == e[k], k
+    for k in ("b_ready1_us", "b_fall_us"):
+        assert got[k] == pytest.approx(e[k], abs=1e-3), k           # 1 ns
+    assert got["d_pre_fall_ns"] == pytest.approx(e["d_pre_fall_ns"], abs=0.1)
+    for k in ("b_err1_mv", "b_stale_mv", "b_err2_mv", "c_err_mv", "err_mv"):
+        assert got[k] == pytest.approx(e[k], abs=1e-3), k           # 1 uV
+    for k in ("a_bias_ok_pct", "a_idd_na", "d_idd_na"):
+        assert got[k] == pytest.approx(e[k], rel=1e-6), k
+    assert got["err_mv"] == max(got["b_err1_mv"], got["b_err2_mv"], got["c_err_mv"])
+
+
+def test_seqcases_ready_stays_up(tmp_path):
+    """READY that does not fall after the bias input goes: refused, not printed as a figure
+    (here the interruption is moved after READY's only fall)."""
+    lay(tmp_path, {"seqcases.ngraw": "seqcases.raw"})
+    txt = open(os.path.join(CASES, "seqcases.txt")).read()
+    (tmp_path / "seqcases.txt").write_text(txt.replace("t_int = 9.000000e-06", "t_int = 9.500000e-06"))
+    rc, out, err = run("seqcases", tmp_path)
+    assert rc != 0 and out == "" and "does not fall" in err
+
+
+def test_seqcases_needs_times(tmp_path):
+    lay(tmp_path, {"seqcases.ngraw": "seqcases.raw"})
+    txt = open(os.path.join(CASES, "seqcases.txt")).read()
+    (tmp_path / "seqcases.txt").write_text(txt.replace("t_off_d = 2.500000e-06\n", ""))
+    rc, out, err = run("seqcases", tmp_path)
+    assert rc != 0 and out == "" and "t_off_d" in err
+
+
+FLAG = ["ib_up_ua", "ib_dn_ua", "hyst_ratio", "ramp_edges", "start_edges", "t_flag_us",
+        "mid_ns", "idd_na", "absent_pct", "absent_okp_v", "absent_us", "idd_absent_na"]
+
+
+def test_flag(tmp_path):
+    """The bias-present flag alone (tb/flag.spice), on a synthetic run with known edges."""
+    rc, out, err = run("flag", lay(tmp_path, {"flag.ngraw": "flag.raw", "flag.txt": "flag.txt"}))
+    assert rc == 0, err
+    got = figures(out)
+    e = expected("flag.json")["printed"]
+    assert list(got) == FLAG
+    for k in FLAG:
+        assert got[k] == pytest.approx(e[k], rel=1e-6, abs=1e-9), k
+
+
+def test_flag_never_falls(tmp_path):
+    """BIAS_OK that stays up on the ramp down: refused (here the ramp's peak is put after
+    BIAS_OK's only fall)."""
+    lay(tmp_path, {"flag.ngraw": "flag.raw"})
+    txt = open(os.path.join(CASES, "flag.txt")).read()
+    (tmp_path / "flag.txt").write_text(txt.replace("t_peak = 4.500000e-05", "t_peak = 8.200000e-05"))
+    rc, out, err = run("flag", tmp_path)
+    assert rc != 0 and out == "" and "never falls" in err

@@ -292,6 +292,121 @@ def wake_off_input_case():
     _wake_per_case("wake_off_input", (0.3, 0.3, 0.25, 0.302))
 
 
+# ---- a synthetic sequencer-cases bench ----
+
+def _edge(t, at, vdd, rising=True, width=40e-9):
+    """A 40 ns logic edge centred on `at`: vdd/2 exactly there when `at` is a grid point."""
+    x = np.clip((t - at) / width + 0.5, 0, 1)
+    return vdd * (x if rising else 1 - x)
+
+
+def seqcases_case():
+    """seqcases.ngraw, seqcases.txt, seqcases.json: the four cases of tb/seqcases.spice on a
+    50 ns grid, 0 .. 20 us.  a: READY never rises, 30 nA plus a 2 nA/us ramp; b: bias input at
+    3 us, READY at 4.5 us (OUT 7 mV short), input off 9 .. 10 us with OUT falling 0.1 V/us,
+    READY falls at 9.3 us and rises again at 15 us; c: EN low 2.0 .. 2.1 us, READY at 3.5 us
+    (OUT 9 mV short); d: EN falls at 2.5 us, PRE 50 ns later, 5 nA asleep."""
+    vdd, vin = 1.2, 0.3
+    t = np.arange(0, 401) * 50e-9
+    tm = {"t_en": 0.5e-6, "t_ib": 3e-6, "t_int": 9e-6, "t_ret": 10e-6,
+          "t_off_c": 2e-6, "t_on_c": 2.1e-6, "t_off_d": 2.5e-6}
+    zero = np.zeros_like(t)
+    en_up = _edge(t, tm["t_en"], vdd)
+    tau = 0.4e-6
+
+    def rise_from(t0, v0):          # towards 0.3 V from v0 at t0
+        return np.where(t > t0, vin + (v0 - vin) * np.exp(-(t - t0) / tau), v0)
+
+    # b: OUT up from 0 at t_ib, 0.1 V/us down from t_int to t_ret, then back up
+    up = np.where(t > tm["t_ib"], vin * (1 - np.exp(-(t - tm["t_ib"]) / tau)), 0.0)
+    v_int = vin * (1 - np.exp(-(tm["t_int"] - tm["t_ib"]) / tau))
+    v_ret = v_int - 0.1e6 * (tm["t_ret"] - tm["t_int"])
+    out_b = np.where(t <= tm["t_int"], up,
+                     np.where(t <= tm["t_ret"], v_int - 0.1e6 * (t - tm["t_int"]),
+                              rise_from(tm["t_ret"], v_ret)))
+    rdy_b = (_edge(t, 4.5e-6, vdd) - vdd + _edge(t, 9.3e-6, vdd, False)) + _edge(t, 15e-6, vdd)
+    # c: EN low 2.0 .. 2.1 us; OUT rises from t_on_c; READY at 3.5 us
+    en_c = en_up - vdd + _edge(t, tm["t_off_c"], vdd, False) + _edge(t, tm["t_on_c"], vdd)
+    out_c = np.where(t > tm["t_on_c"], vin * (1 - np.exp(-(t - tm["t_on_c"]) / tau)), 0.0)
+    rdy_c = _edge(t, 3.5e-6, vdd)
+    # d: EN falls at t_off_d, PRE 50 ns later
+    en_d = en_up - vdd + _edge(t, tm["t_off_d"], vdd, False)
+    pre_d = en_up - vdd + _edge(t, tm["t_off_d"] + 50e-9, vdd, False)
+    # currents: a 30 nA + 2 nA/us, d 5 nA once asleep
+    idd_a = np.where(t > tm["t_en"], 30e-9 + 2e-9 * (t - tm["t_en"]) / 1e-6, 0.0)
+    idd_d = np.where(t > tm["t_off_d"], 5e-9, 20e-6)
+
+    cases = {1: (zero + 0.05, en_up, en_up, zero, 0.01 * (en_up > 0)),
+             2: (out_b, en_up, en_up, rdy_b, zero),
+             3: (out_c, en_c, en_c, rdy_c, zero),
+             4: (zero + 0.1, en_d, pre_d, zero, zero)}
+    vecs = [("time", "time", t)]
+    for k in range(1, 5):
+        out, en, pre, rdy, ok = cases[k]
+        vecs += [("out%d" % k, "voltage", out), ("en%d" % k, "voltage", en),
+                 ("pre%d" % k, "voltage", pre), ("ready%d" % k, "voltage", rdy),
+                 ("bias_ok%d" % k, "voltage", ok)]
+    vecs += [("idd_a", "current", idd_a), ("idd_d", "current", idd_d)]
+    write_raw(os.path.join(HERE, "seqcases.ngraw"), [("Transient Analysis", "real", vecs)])
+    with open(os.path.join(HERE, "seqcases.txt"), "w") as fh:
+        fh.write("vdd = %g\nvin = %g\n" % (vdd, vin))
+        for k, v in tm.items():
+            fh.write("%s = %.6e\n" % (k, v))
+
+    def mean_last(v, w):            # trapezoids over the last w seconds (grid points)
+        keep = t >= t[-1] - w - 1e-15
+        tk, vk = t[keep], v[keep]
+        return float(np.sum(0.5 * (vk[1:] + vk[:-1]) * np.diff(tk)) / w)
+
+    at = lambda v, x: float(np.interp(x, t, v))
+    sb, sc = mean_last(out_b, 1e-6), mean_last(out_c, 1e-6)
+    keep = (t >= tm["t_int"]) & (t <= 9.3e-6)
+    e1, e2, ec = abs(at(out_b, 4.5e-6) - sb), abs(at(out_b, 15e-6) - sb), abs(at(out_c, 3.5e-6) - sc)
+    save_json("seqcases.json", {"printed": {
+        "a_ready_rises": 0, "a_bias_ok_pct": 100 * 0.01 / vdd,
+        "a_idd_na": mean_last(idd_a, 5e-6) * 1e9,
+        "b_ready_rises": 2, "b_ready1_us": 1.5, "b_err1_mv": e1 * 1e3, "b_fall_us": 0.3,
+        "b_stale_mv": float(np.max(np.abs(out_b[keep] - sb))) * 1e3, "b_err2_mv": e2 * 1e3,
+        "c_ready_rises": 1, "c_err_mv": ec * 1e3,
+        "d_ready_rises": 0, "d_pre_fall_ns": 50.0, "d_idd_na": 5.0,
+        "err_mv": max(e1, e2, ec) * 1e3}})
+
+
+# ---- a synthetic flag bench ----
+
+def flag_case():
+    """flag.ngraw, flag.txt, flag.json: tb/flag.spice's three macros on a 100 ns grid, 0 ..
+    100 us.  A: the bias input ramped 0 -> 1.2 uA over 5 .. 45 us and back to 0 at 85 us,
+    BIAS_OK up at 15 us (0.3 uA) and down at 80 us (0.15 uA); B: BIAS_OK up 0.7 us after EN,
+    the flag's current 150 nA; C: BIAS_OK 1 mV, OKP 10 mV, 40 nA."""
+    vdd = 1.2
+    t = np.arange(0, 1001) * 100e-9
+    tm = {"t_en": 1e-6, "t_ramp0": 5e-6, "t_peak": 45e-6, "t_ramp1": 85e-6, "t_settle": 20e-6}
+    up = np.clip((t - tm["t_ramp0"]) / (tm["t_peak"] - tm["t_ramp0"]), 0, 1)
+    down = np.clip((tm["t_ramp1"] - t) / (tm["t_ramp1"] - tm["t_peak"]), 0, 1)
+    ib_a = 1.2e-6 * np.where(t <= tm["t_peak"], up, down)
+    ok_a = _edge(t, 15e-6, vdd) - vdd + _edge(t, 80e-6, vdd, False)
+    ok_b = _edge(t, tm["t_en"] + 0.7e-6, vdd)
+    after = t > tm["t_en"]
+    vecs = [("time", "time", t), ("en", "voltage", _edge(t, tm["t_en"], vdd)),
+            ("ok_a", "voltage", ok_a), ("ok_b", "voltage", ok_b),
+            ("ok_c", "voltage", np.where(after, 1e-3, 0.0)),
+            ("okp_c", "voltage", np.where(after, 10e-3, 0.0)),
+            ("ib_a", "current", ib_a), ("idd_flag", "current", np.where(after, 150e-9, 0.0)),
+            ("idd_c", "current", np.where(after, 40e-9, 0.0))]
+    write_raw(os.path.join(HERE, "flag.ngraw"), [("Transient Analysis", "real", vecs)])
+    with open(os.path.join(HERE, "flag.txt"), "w") as fh:
+        fh.write("vdd = %g\n" % vdd)
+        for k, v in tm.items():
+            fh.write("%s = %.6e\n" % (k, v))
+    # each edge crosses 10% .. 90% of vdd in 80 ns on either side of its centre: 3 edges
+    save_json("flag.json", {"printed": {
+        "ib_up_ua": 0.3, "ib_dn_ua": 0.15, "hyst_ratio": 2.0, "ramp_edges": 2,
+        "start_edges": 1, "t_flag_us": 0.7, "mid_ns": 3 * 160.0, "idd_na": 150.0,
+        "absent_pct": 100 * 1e-3 / vdd, "absent_okp_v": 0.01, "absent_us": 99.0,
+        "idd_absent_na": 40.0}})
+
+
 # ---- a synthetic bias bench ----
 
 # Knee (kavs.measure.knee_gds): the VDS where gds = 2 x gds(0.5 V), with
@@ -396,3 +511,5 @@ if __name__ == "__main__":
     wake_off_input_case()
     bias_case()
     core_case()
+    seqcases_case()
+    flag_case()

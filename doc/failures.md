@@ -174,3 +174,30 @@ the review scripts named in the item.
     asynchronously (its release passes the synchroniser first), and READY is a flop output; the
     Icarus bench now drives losses of 0.1 to 4.1 cycles and glitches between edges, and checks
     that PRE rises and READY falls at once with each.
+
+28. **The bias flag read "up" with no bias input** (kavs_pd, the review's plan of a full-drive NMOS
+    leaker holding OKP low; build/hl runs nleak_*: OKP 0.81 V and BIAS_OK high at ff, 1.32 V, 85 C,
+    0.66 V at tt).  Cause: gate tunnelling; an NMOS gate with 1.32 V across it leaks 3.8 nA/um2 at
+    ff, 85 C, and a leaker of tens of nA needs about 500 um of 0.15 um gate, whose current flows into
+    OKP.  Fix: a bias-free 23 nA reference from a long PMOS chain (gate current 10x lower and out of
+    its channel, not into OKP), mirrored onto OKP as a fixed sink and a switched one.
+
+29. **READY stayed high through a 1 us loss of the bias input** (kavs_pd, the ratio comparator
+    alone; tt: OUT 245 mV off while READY was high).  Cause: after a loss VBP lags VBN, so the
+    ratio of the PMOS unit's current to the NMOS fraction's grows (2.5 to 7.3 within 0.5 us) and a
+    ratio-only flag never falls.  Fix: a level to fall at (the fixed sink, 0.07 to 0.33 uA of IBIAS
+    on a slow ramp) and a loss detector: XFN's gate okz follows VBN only while the bias follower
+    conducts (XFG), and a small VBP copy pulls okz up on a loss; READY falls 0.22 to 0.39 us after
+    the loss.
+
+30. **The first loss detector fell 0.87 us late at ss, -40 C, with OUT 150 mV off** (XFG's source
+    at VSS).  Cause: after a loss the IBIAS node settles at 0.33 V there, where a long NMOS from
+    VSS still carries 105 nA.  Fix: XFG's source on VBN, so it reads the follower's VGS (0.31 V or
+    more with the input flowing, under 0.1 V after a loss).
+
+31. **The flag never rose at ff, 1.32 V, 85 C** (a separate okz-gated pull-down on OKP).  Cause:
+    okz rests at VBN, so the extra device held OKP at 0.13 V.  Fix: XFN itself is the okz-gated
+    device; no second pull-down.
+
+32. **The flag's first inverter leaked 4.2 nA asleep at ff, 1.32 V, 85 C.**  Fix: its NMOS as a
+    stack of two long devices (2.0 nA).
