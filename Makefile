@@ -9,6 +9,8 @@
 #   make seq      the sequencers for ngspice's d_cosim (build/seq/kavs_seq.vvp, kavs_seq4.vvp)
 #   make logic    the sequencer's self-checking bench in Icarus
 #   make flow     the sequencer through the kit's stock OpenROAD flow (flow/run.sh)
+#   make model    the Verilog-A model compiled by OpenVAF (build/model/kavs_amp.osdi)
+#   make model-params  model/params/CORNER.json from the last sign-off run's model bench
 #   make results  README's results tables from the last sign-off runs (tools/results.py)
 #   make plots    the datasheet's curves in doc/ from the last sign-off run (tools/plots.py)
 #   make cases    regenerate tests/cases/ (tests/cases/make_cases.py)
@@ -29,6 +31,8 @@ CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 include mk/seq.mk
 # the sequencer through the kit's stock OpenROAD flow, and its routed netlist's reset test
 include mk/flow.mk
+# the Verilog-A model: build/model/kavs_amp.osdi, and its fitted parameters
+include mk/model.mk
 # the drawn core and its own checks (layout, Magic DRC, the project's rule script, layout picture)
 -include mk/layout.mk
 -include mk/checks.mk
@@ -42,10 +46,10 @@ DEPS_STAMP := build/deps.stamp
 deps: $(DEPS_STAMP)
 $(DEPS_STAMP): requirements.txt
 	@mkdir -p build
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	@touch $@
 
-build: deps seq layout
+build: deps seq model layout
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,430 @@
+#------------------------------------------------------------------------------
+# fit.py  -  fits the Verilog-A model's parameters to transistor runs
+#------------------------------------------------------------------------------
+"""The fit of model/kavs_amp.va: plain functions on numpy arrays.
+
+Each fit returns its parameters and its residual, and raises FitError when
+the optimiser does not converge or the residual is above the bound stated
+beside it.  model/bench.py feeds them from transistor runs at one corner;
+tests/test_fit.py feeds them synthetic cases with known answers.
+"""
+
+import math
+
+import numpy as np
+from scipy.optimize import least_squares
+
+__all__ = [
+    "FitError", "AC_NAMES", "ac_model", "ac_start", "fit_ac", "poles_zero",
+    "precharge_r", "slew_rate", "bias_state_step", "fit_bias_state", "fall_toff",
+    "softplus", "driver_curve", "driver_shape", "fit_driver",
+    "rail_factor", "fit_rail", "stage1_at_q", "swing_gain", "fit_swing", "SWING_NAMES",
+]
+
+# ---- bounds on the residuals: a fit above them fails the bench.  The five
+# corners' fits sit below 40% of each (ac 0.011 to 0.019, bias state
+# 0.005 to 0.010, swing 0.7 to 1.2 dB, driver 0.009 to 0.012, rails 0.026 to
+# 0.038) ----
+AC_RMS_MAX = 0.05       # rms of log(H_model / H_tr), the four responses to F_MAX_UGB x UGB
+AC_F_MAX_UGB = 5.0      # fit band: up to 5 x the transistors' UGB (above it, poles the model lacks)
+LAG_RMS_MAX = 0.15      # rms of the bias state's normalised step, 0..1
+SWING_RMS_MAX_DB = 3.0  # rms of the gain drop near the rails, dB
+DRV_RMS_MAX = 0.15      # rms of ln(i_model / i_tr) over the driver's sweep
+RAIL_RMS_MAX = 0.1      # rms of a rail factor's fit, as a share of the full current
+
+DRV_SPAN = (1.0 / 300.0, 2.0)   # the driver is fitted where i_drv / i2q lies in this span
+LAG2_FALL = 1.6783      # t50 / toff, taken as two equal lags: 1 - (1 + x) exp(-x) = 0.5
+
+
+class FitError(ValueError):
+    """A fit that did not converge, or left a residual above its bound."""
+
+
+# ---- open-loop ac: the model's small-signal network at b = 1 ----
+# Nodes v1, nz, out; vd drives the first stage through the fold pole tf:
+#   v1:  (g1 + s c1) v1 + (v1 - nz)/rz + gm1 vd/(1 + s tf) = i_test
+#   nz:  (nz - v1)/rz + s cc (nz - out) = 0
+#   out: gm2 v1 + (g2 + s (cl + co)) out + s cc (out - nz) = 0
+AC_NAMES = ("gm1", "g1", "c1", "gm2", "g2", "cc", "rz", "co", "tf")
+
+
+def _ymatrix(p, s, cl):
+    n = s.size
+    y = np.zeros((n, 3, 3), dtype=complex)
+    gz = 1.0 / p["rz"]
+    y[:, 0, 0] = p["g1"] + s * p["c1"] + gz
+    y[:, 0, 1] = -gz
+    y[:, 1, 0] = -gz
+    y[:, 1, 1] = gz + s * p["cc"]
+    y[:, 1, 2] = -s * p["cc"]
+    y[:, 2, 0] = p["gm2"]
+    y[:, 2, 1] = -s * p["cc"]
+    y[:, 2, 2] = p["g2"] + s * (cl + p["co"] + p["cc"])
+    return y
+
+
+def ac_model(p, f, cl):
+    """The model's open-loop responses at frequencies f (Hz), load cl (F).
+
+    Returns (h_out, h_o1, z_o1, z_out): OUT / vd and v1 / vd with
+    vd = V(INP, INN); v1 / i for a current i into v1 with vd = 0 (ohm); and
+    OUT / i for a current into OUT with vd = 0 and no load (ohm).
+    """
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    e = np.zeros((s.size, 3, 2), dtype=complex)
+    e[:, 0, 0] = 1.0
+    e[:, 2, 1] = 1.0
+    x = np.linalg.solve(_ymatrix(p, s, cl), e)
+    z_out = np.linalg.solve(_ymatrix(p, s, 0.0), e)[:, 2, 1]
+    drive = -p["gm1"] / (1.0 + s * p["tf"])
+    return x[:, 2, 0] * drive, x[:, 0, 0] * drive, x[:, 0, 0], z_out
+
+
+def _crossing(f, mag, level=1.0):
+    """First frequency where mag falls through level (log-log interpolation)."""
+    below = np.nonzero(mag < level)[0]
+    if below.size == 0 or below[0] == 0:
+        raise FitError("the response does not cross %.3g" % level)
+    k = int(below[0])
+    a = (math.log(level) - math.log(mag[k - 1])) / (math.log(mag[k]) - math.log(mag[k - 1]))
+    return math.exp(math.log(f[k - 1]) + a * (math.log(f[k]) - math.log(f[k - 1])))
+
+
+def ac_start(f, h_out, h_o1, z_o1, z_out, cl):
+    """A starting point read off the responses' asymptotes.
+
+    DC: A0 = |h_out|, A1 = |h_o1| (first stage), R1 = |z_o1| (v1's resistance),
+    so g1 = 1/R1, gm1 = A1 g1, g2 = gm2 A1/A0.  Above p1: h_out ~ gm1/(s cc),
+    so cc = gm1/(2 pi UGB); h_o1 flattens at K = gm1 (cl + cc)/(gm2 cc), which
+    gives gm2; z_o1 flattens near rz.  c1 from z_o1's fall at 10 x UGB; co
+    from |z_out| = 1/(2 pi f co) at the highest frequency.
+    """
+    f = np.asarray(f, dtype=float)
+    a0, a1, r1 = abs(h_out[0]), abs(h_o1[0]), abs(z_o1[0])
+    ugb = _crossing(f, np.abs(h_out))
+    g1 = 1.0 / r1
+    gm1 = a1 * g1
+    cc = gm1 / (2 * math.pi * ugb)
+    band = (f > ugb / 30) & (f < ugb / 3)
+    if band.sum() < 2:
+        raise FitError("too few frequencies below the UGB for a start")
+    k = float(np.median(np.abs(h_o1[band])))
+    gm2 = gm1 * (cl + cc) / (k * cc)
+    g2 = gm2 * a1 / a0
+    rz = float(np.median(np.abs(z_o1[band])))
+    c1 = 1.0 / (2 * math.pi * 10 * ugb * rz)
+    co = 1.0 / (2 * math.pi * f[-1] * abs(z_out[-1]))
+    return {"gm1": gm1, "g1": g1, "c1": c1, "gm2": gm2, "g2": g2, "cc": cc,
+            "rz": rz, "co": co, "tf": 1.0 / (2 * math.pi * 20 * ugb)}
+
+
+def fit_ac(f, h_out, h_o1, z_o1, z_out, cl, rms_max=AC_RMS_MAX, f_max_ugb=AC_F_MAX_UGB):
+    """Fit AC_NAMES to the four measured responses of ac_model (least squares,
+    log of each ratio model / measured: magnitude and phase), up to f_max_ugb x
+    the measured UGB.  z_out pins gm2 and co apart: with the load on, only
+    about gm2/(cl + co) shows.  Returns (params, rms, worst); FitError if it
+    does not converge or rms exceeds rms_max.
+    """
+    f = np.asarray(f, dtype=float)
+    h_out, h_o1, z_o1, z_out = (np.asarray(x, dtype=complex) for x in (h_out, h_o1, z_o1, z_out))
+    if not (f.size == h_out.size == h_o1.size == z_o1.size == z_out.size) or f.size < 10:
+        raise FitError("the responses differ in length or are too short")
+    if not np.all(np.diff(f) > 0) or f[0] <= 0:
+        raise FitError("frequencies must be positive and increasing")
+    ugb = _crossing(f, np.abs(h_out))
+    sel = f <= f_max_ugb * ugb
+    fs = f[sel]
+    meas = [h_out[sel], h_o1[sel], z_o1[sel], z_out[sel]]
+    start = ac_start(f, h_out, h_o1, z_o1, z_out, cl)
+    x0 = np.log([start[n] for n in AC_NAMES])
+
+    def resid(x):
+        p = dict(zip(AC_NAMES, np.exp(x)))
+        r = np.concatenate([np.log(m / d) for m, d in zip(ac_model(p, fs, cl), meas)])
+        return np.concatenate([r.real, r.imag])
+
+    with np.errstate(all="ignore"):
+        sol = least_squares(resid, x0, method="lm", xtol=1e-12, ftol=1e-12, max_nfev=4000)
+    if not sol.success or not np.all(np.isfinite(sol.fun)):
+        raise FitError("ac fit did not converge: %s" % sol.message)
+    rms = float(np.sqrt(np.mean(sol.fun ** 2)))
+    worst = float(np.max(np.abs(sol.fun)))
+    if rms > rms_max:
+        raise FitError("ac fit residual %.4g rms, above its bound %.4g" % (rms, rms_max))
+    return dict(zip(AC_NAMES, (float(v) for v in np.exp(sol.x)))), rms, worst
+
+
+def poles_zero(p, cl):
+    """The network's poles (Hz, magnitudes, ascending) and the Miller zero (Hz,
+    signed: negative in the left half-plane).  Poles: det(G + s C) = 0 of the
+    three nodes, and the fold pole 1/(2 pi tf).
+    """
+    g = _ymatrix(p, np.array([0.0]), cl)[0].real
+    c = np.array([[p["c1"], 0, 0],
+                  [0, p["cc"], -p["cc"]],
+                  [0, -p["cc"], cl + p["co"] + p["cc"]]], dtype=float)
+    s = np.linalg.eigvals(-np.linalg.solve(c, g))
+    poles = sorted(abs(v) / (2 * math.pi) for v in s)
+    if p["tf"] > 0:
+        poles = sorted(poles + [1.0 / (2 * math.pi * p["tf"])])
+    # H_out's numerator: -gm2/rz + s cc (1/rz - gm2), zero at s = gm2/(cc (1 - gm2 rz))
+    z = p["gm2"] / (p["cc"] * (1.0 - p["gm2"] * p["rz"])) / (2 * math.pi)
+    return poles, z
+
+
+def precharge_r(z_pre, z_free):
+    """PRE's resistance from v1's low-frequency resistance with PRE high and
+    low: 1/rpre = 1/Re(z_pre) - 1/Re(z_free)."""
+    gp = 1.0 / float(np.real(z_pre)) - 1.0 / float(np.real(z_free))
+    if not gp > 0:
+        raise FitError("PRE does not lower v1's resistance (%.4g, %.4g ohm)"
+                       % (np.real(z_pre), np.real(z_free)))
+    return 1.0 / gp
+
+
+# ---- slew: 20% to 80% of a large step ----
+def slew_rate(t, v, t_edge, t_end, lo=0.2, hi=0.8):
+    """|dV/dt| between lo and hi of a step that starts at t_edge: from v at
+    t_edge to v at t_end (V/s).  FitError if v does not pass both levels."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if not t[0] <= t_edge < t_end <= t[-1]:
+        raise FitError("step window %.4g..%.4g lies outside the run" % (t_edge, t_end))
+    v0, v1 = float(np.interp(t_edge, t, v)), float(np.interp(t_end, t, v))
+    if abs(v1 - v0) < 1e-3:
+        raise FitError("no step: %.4g V to %.4g V" % (v0, v1))
+    keep = (t >= t_edge) & (t <= t_end)
+    ts, vs = t[keep], (v[keep] - v0) / (v1 - v0)
+    times = []
+    for level in (lo, hi):
+        k = np.nonzero(vs >= level)[0]
+        if k.size == 0 or k[0] == 0:
+            raise FitError("the step does not pass %.0f%%" % (100 * level))
+        j = int(k[0])
+        a = (level - vs[j - 1]) / (vs[j] - vs[j - 1])
+        times.append(ts[j - 1] + a * (ts[j] - ts[j - 1]))
+    if not times[1] > times[0]:
+        raise FitError("the step's levels are out of order")
+    return (hi - lo) * abs(v1 - v0) / (times[1] - times[0])
+
+
+# ---- bias state: a start-up clock, a switch-on and a lag ----
+def bias_state_step(t, td, tw, tb, n_grid=4000):
+    """The model's bias state b(t) after EN at t = 0 (u = 1), as kavs_amp.va
+    has it: the clock c = 1 - exp(-t/(2 td)); on = (1 + tanh((c - c0)/wc))/2
+    with c0 = 1 - e^-0.5 (reached at td) and wc = tw e^-0.5/(2 td); b follows
+    on through one lag tb (integrated exactly on a fine grid)."""
+    t = np.asarray(t, dtype=float)
+    tg = np.linspace(0.0, max(float(t.max()), 1e-12), n_grid)
+    c = 1.0 - np.exp(-tg / (2.0 * td))
+    c0, wc = 1.0 - math.exp(-0.5), tw * math.exp(-0.5) / (2.0 * td)
+    on = 0.5 * (1.0 + np.tanh((c - c0) / wc))
+    on0 = 0.5 * (1.0 + math.tanh(-c0 / wc))     # b starts at its asleep value
+    a = math.exp(-(tg[1] - tg[0]) / tb)
+    b = np.empty_like(tg)
+    b[0] = on0
+    for k in range(1, tg.size):
+        b[k] = on[k - 1] + (b[k - 1] - on[k - 1]) * a
+    return np.interp(np.maximum(t, 0.0), tg, b)
+
+
+def fit_bias_state(t, n, rms_max=LAG_RMS_MAX):
+    """Fit td, tw, tb of bias_state_step to a normalised start-up n(t), t from
+    EN.  Returns (td, tw, tb, rms); FitError on no convergence or rms > rms_max."""
+    t, n = np.asarray(t, dtype=float), np.asarray(n, dtype=float)
+    if t.size < 10 or not np.all(np.isfinite(n)):
+        raise FitError("bias state: too few or non-finite samples")
+    levels = []
+    for q in (0.1, 0.5, 0.9):
+        k = np.nonzero(n >= q)[0]
+        if k.size == 0:
+            raise FitError("bias state never reaches %.0f%% of its final value" % (100 * q))
+        levels.append(max(float(t[k[0]]), 1e-9))
+    rise = max(levels[2] - levels[0], 1e-9)
+    x0 = np.log([levels[1], rise / 3.0, rise / 3.0])
+
+    def resid(x):
+        return bias_state_step(t, *np.exp(x)) - n
+
+    sol = least_squares(resid, x0, method="lm", xtol=1e-10, ftol=1e-10, max_nfev=2000)
+    if not sol.success:
+        raise FitError("bias state fit did not converge: %s" % sol.message)
+    rms = float(np.sqrt(np.mean(sol.fun ** 2)))
+    if rms > rms_max:
+        raise FitError("bias state fit residual %.3g rms, above its bound %.3g" % (rms, rms_max))
+    td, tw, tb = (float(v) for v in np.exp(sol.x))
+    return td, tw, tb, rms
+
+
+def fall_toff(t, n, t_edge):
+    """toff of two equal lags from the time a normalised n(t) falls through
+    0.5 after t_edge (EN's fall)."""
+    t, n = np.asarray(t, dtype=float), np.asarray(n, dtype=float)
+    keep = t >= t_edge
+    ts, ns = t[keep], n[keep]
+    k = np.nonzero(ns <= 0.5)[0]
+    if k.size == 0 or k[0] == 0:
+        raise FitError("the supply current does not fall through half after EN falls")
+    j = int(k[0])
+    a = (0.5 - ns[j - 1]) / (ns[j] - ns[j - 1])
+    t50 = ts[j - 1] + a * (ts[j] - ts[j - 1]) - t_edge
+    return max(t50, 1e-12) / LAG2_FALL
+
+
+# ---- rails: a device's current as its voltage runs out ----
+def rail_factor(v, vt, k):
+    """A device's current factor with v across it: (1 - e^(-v/vt)) / (1 + k e^(-v/vt)).
+    0 at v = 0, 1 far from the rail; k = 0 is the weak-inversion drain
+    factor, k = 1 is tanh(v/(2 vt)), a larger k a sharper knee at vt ln k.
+    Returns the factor and its derivative in v."""
+    e = np.exp(-np.asarray(v, dtype=float) / vt)
+    return (1.0 - e) / (1.0 + k * e), (e / vt) * (1.0 + k) / (1.0 + k * e) ** 2
+
+
+def fit_rail(v, i, i_full, rms_max=RAIL_RMS_MAX):
+    """Fit vt, k of rail_factor to a current i against the voltage v across
+    the device that limits it, normalised to i_full.  Returns (vt, k, rms)."""
+    v, n = np.asarray(v, dtype=float), np.asarray(i, dtype=float) / i_full
+    if v.size < 10 or not np.all(np.isfinite(n)):
+        raise FitError("rail: too few or non-finite samples")
+
+    def resid(x):
+        return rail_factor(v, *x)[0] - n
+
+    with np.errstate(all="ignore"):
+        sol = least_squares(resid, [0.03, 1.0], bounds=([2e-3, 0.0], [0.5, 1e6]),
+                            x_scale=[0.01, 1.0], xtol=1e-12, ftol=1e-12, max_nfev=4000)
+    if not sol.success or not np.all(np.isfinite(sol.fun)):
+        raise FitError("rail fit did not converge: %s" % sol.message)
+    rms = float(np.sqrt(np.mean(sol.fun ** 2)))
+    if rms > rms_max:
+        raise FitError("rail fit residual %.3g rms, above its bound %.3g" % (rms, rms_max))
+    return float(sol.x[0]), float(sol.x[1]), rms
+
+
+def stage1_at_q(gm1_ac, g1_ac, i1max, v1q, vdd, vt1n, k1n, vt1p, k1p):
+    """gm1 and g1 for the model, so that at v1q, where the rail factors of
+    v1's range already take a little, its first stage has the fitted
+    small-signal gm1_ac and g1_ac: gm1 (f1n + f1p)/2 = gm1_ac and
+    g1 + i1max/2 (f1n' + f1p') = g1_ac.  FitError if the rails alone
+    conduct more than g1_ac."""
+    f1n, d1n = rail_factor(v1q, vt1n, k1n)
+    f1p, d1p = rail_factor(vdd - v1q, vt1p, k1p)
+    g_rail = 0.5 * i1max * float(d1n + d1p)
+    if not g_rail < 0.5 * g1_ac:
+        raise FitError("v1's rails conduct %.4g S at v1q, against g1 %.4g S" % (g_rail, g1_ac))
+    return gm1_ac / (0.5 * float(f1n + f1p)), g1_ac - g_rail
+
+
+# ---- the second stage's driver: weak to strong inversion ----
+def softplus(z):
+    """ln(1 + e^z), without overflow."""
+    z = np.asarray(z, dtype=float)
+    return np.where(z > 0, z + np.log1p(np.exp(-np.abs(z))), np.log1p(np.exp(np.minimum(z, 0.0))))
+
+
+def driver_curve(v, s2, vth, i_s):
+    """i = i_s ln^2(1 + e^((v - vth)/(2 s2))): exponential with slope s2 (n UT)
+    in weak inversion, square law in strong."""
+    return i_s * softplus((np.asarray(v, dtype=float) - vth) / (2.0 * s2)) ** 2
+
+
+def driver_shape(gm2, i2q, s2):
+    """(L, y): the model's driver at its quiescent point, v1 = v1q, where
+    ln(1 + e^y) = L and i_s = i2q / L^2, so that i = i2q and di/dv1 = gm2:
+    (1 - e^-L) / L = s2 gm2 / i2q.  Newton from L = 1/r, as kavs_amp.va does;
+    FitError if gm2/i2q exceeds the weak-inversion bound 1/s2."""
+    r = s2 * gm2 / i2q
+    if not 0 < r < 0.999:
+        raise FitError("driver: gm2/i2q = %.4g /V against 1/s2 = %.4g /V" % (gm2 / i2q, 1 / s2))
+    big_l = 1.0 / r
+    for _ in range(40):
+        big_l -= ((1.0 - math.exp(-big_l)) - r * big_l) / (math.exp(-big_l) - r)
+    return big_l, math.log(math.expm1(big_l))
+
+
+def fit_driver(v, i, i2q, rms_max=DRV_RMS_MAX):
+    """Fit s2 (and vth, i_s) of driver_curve to the driver's current swept
+    against O1, where i/i2q lies in DRV_SPAN.  Returns (s2, rms)."""
+    v, i = np.asarray(v, dtype=float), np.asarray(i, dtype=float)
+    sel = (i > DRV_SPAN[0] * i2q) & (i < DRV_SPAN[1] * i2q)
+    if sel.sum() < 10:
+        raise FitError("driver: %d points of the sweep in its span" % int(sel.sum()))
+    vs, ls = v[sel], np.log(i[sel])
+    v_q = float(np.interp(math.log(i2q), ls, vs))
+
+    def resid(x):
+        s2, vth, lis = x
+        return np.log(driver_curve(vs, s2, vth, math.exp(lis))) - ls
+
+    x0 = [0.04, v_q - 0.1, math.log(i2q)]
+    with np.errstate(all="ignore"):
+        sol = least_squares(resid, x0, bounds=([5e-3, -1.0, math.log(i2q) - 20],
+                                               [0.2, 2.0, math.log(i2q) + 20]),
+                            x_scale=[0.01, 0.05, 1.0], xtol=1e-12, ftol=1e-12, max_nfev=4000)
+    if not sol.success or not np.all(np.isfinite(sol.fun)):
+        raise FitError("driver fit did not converge: %s" % sol.message)
+    rms = float(np.sqrt(np.mean(sol.fun ** 2)))
+    if rms > rms_max:
+        raise FitError("driver fit residual %.3g rms (ln), above its bound %.3g" % (rms, rms_max))
+    return float(sol.x[0]), rms
+
+
+# ---- swing: the second stage's soft limits near the rails ----
+SWING_NAMES = ("vtn", "kn", "vtp", "kp")
+
+
+def swing_gain(vo, vdd, p):
+    """The model's open-loop gain (V/V) with OUT held at vo (DC servo), b = 1,
+    from its parameters p (a dict as kavs_amp.va names them).
+
+    Second stage: the load i2q fp(vdd - vo) (1 - lam (vo - vdd/2)) against
+    the driver, whose curve fn(vo) (1 + lam (vo - vdd/2)) must carry it;
+    lam = g2/(2 i2q), fn and fp rail factors.  That sets v1 and the driver's
+    slope gm2_eff; g_out = d(i_drv - i_ld)/d vo.  First stage at that v1: its
+    halves of i1max/2 fade by the rail factors of v1's range, so that
+    gm1_eff = gm1 (f1n + f1p)/2 and g1_eff = g1 + i1max/2 (f1n' + f1p').
+    A = gm1_eff / g1_eff x gm2_eff / g_out.
+    """
+    vo = np.asarray(vo, dtype=float)
+    lam, vm = p["g2"] / (2.0 * p["i2q"]), 0.5 * vdd
+    big_l, y2 = driver_shape(p["gm2"], p["i2q"], p["s2"])
+    fn, dfn = rail_factor(vo, p["vtn"], p["kn"])
+    fp, dfp = rail_factor(vdd - vo, p["vtp"], p["kp"])
+    i_ld = p["i2q"] * fp * (1.0 - lam * (vo - vm))
+    sp = big_l * np.sqrt(i_ld / (p["i2q"] * fn * (1.0 + lam * (vo - vm))))
+    gm2_eff = i_ld * (1.0 - np.exp(-sp)) / (p["s2"] * sp)
+    d_drv = i_ld * (dfn / fn + lam / (1.0 + lam * (vo - vm)))
+    d_ld = -p["i2q"] * (dfp * (1.0 - lam * (vo - vm)) + lam * fp)
+    v1 = p["v1q"] + 2.0 * p["s2"] * (np.log(np.expm1(sp)) - y2)
+    f1n, d1n = rail_factor(v1, p["vt1n"], p["k1n"])
+    f1p, d1p = rail_factor(vdd - v1, p["vt1p"], p["k1p"])
+    gm1_eff = p["gm1"] * 0.5 * (f1n + f1p)
+    g1_eff = p["g1"] + 0.5 * p["i1max"] * (d1n + d1p)
+    return gm1_eff / g1_eff * gm2_eff / (d_drv - d_ld)
+
+
+def fit_swing(vo, gain_db, vdd, p, rms_max=SWING_RMS_MAX_DB):
+    """Fit SWING_NAMES, the rest of swing_gain's parameters given in p, to the
+    gain's drop (dB) from its value at the level nearest mid-supply.
+    Returns (dict of SWING_NAMES, rms_db)."""
+    vo, gdb = np.asarray(vo, dtype=float), np.asarray(gain_db, dtype=float)
+    mid = int(np.argmin(np.abs(vo - 0.5 * vdd)))
+    if (vo < 0.5 * vdd).sum() < 2 or (vo > 0.5 * vdd).sum() < 2:
+        raise FitError("swing: fewer than two levels on a side of mid-supply")
+    drop = gdb - gdb[mid]
+
+    def resid(x):
+        g = 20 * np.log10(swing_gain(vo, vdd, dict(p, **dict(zip(SWING_NAMES, x)))))
+        return (g - g[mid]) - drop
+
+    x0 = [0.04, 1.0, 0.04, 1.0]
+    with np.errstate(all="ignore"):
+        sol = least_squares(resid, x0, bounds=([2e-3, 0.0, 2e-3, 0.0], [0.5, 1e4, 0.5, 1e4]),
+                            x_scale=[0.01, 1.0, 0.01, 1.0], xtol=1e-12, ftol=1e-12,
+                            max_nfev=4000)
+    if not sol.success or not np.all(np.isfinite(sol.fun)):
+        raise FitError("swing fit did not converge: %s" % sol.message)
+    rms = float(np.sqrt(np.mean(sol.fun ** 2)))
+    if rms > rms_max:
+        raise FitError("swing fit residual %.3g dB rms, above its bound %.3g dB" % (rms, rms_max))
+    return dict(zip(SWING_NAMES, (float(v) for v in sol.x))), rms

@@ -201,3 +201,25 @@ the review scripts named in the item.
 
 32. **The flag's first inverter leaked 4.2 nA asleep at ff, 1.32 V, 85 C.**  Fix: its NMOS as a
     stack of two long devices (2.0 nA).
+
+33. **The model held ngspice to 0.1 ns steps** (model/kavs_amp.va, first cut: 132k points and
+    5 minutes for a 15 us wake).  Cause: `t*ddt(x)` with a time constant t that moves with the bias
+    state.  Fix: the state equation written as `tsc*((x - target)/t + ddt(x))`: 1.8k points.
+
+34. **The ac fit traded the driver's gm against the output capacitance** (model/fit.py, fitted
+    2 pF of its own at OUT with the 5 pF load on).  Fix: the unloaded output impedance added to the
+    fit's inputs.
+
+35. **The model's O1 fell 0.13 V below the transistors' during slew** (an exponential driver; slew
+    error 5.5%).  Fix: a driver from weak to strong inversion, its slope fitted from a swept O1
+    (slew error 1.9%).
+
+36. **The model woke 14% early** (its bias state fitted to the supply current).  Cause: the kick
+    and the flag draw current before the second stage's load is up.  Fix: the bias state fitted to
+    the second stage's load current, and the precharge value follows the bias.
+
+37. **The swing fit counted the first stage twice** (7.2 dB at ss, 1.08 V, 85 C).  Fix: the swing
+    fit includes the first stage at each level's O1, with gm1 and g1 corrected at the quiescent O1.
+
+38. **The fit crashed under the planted sleep slip** (awake minus sleep current negative).  Fix:
+    the model draws its sleep current only while asleep.
