@@ -37,17 +37,23 @@ LINE = re.compile(r"^(\w+) (\S+) temp=(\S+) vdd=(\S+): (.*)$")
 
 
 def rows():
-    """figure (BENCH.NAME) -> list of (row name, min, max), from the configuration."""
+    """figure (BENCH.NAME) -> list of (row name, min, max, where), from the configuration.
+
+    where: None for a row that holds at every corner, else the set of
+    (process, vdd, temp) of the corners a row names (it is held only there)."""
     with open(os.path.join(ROOT, CONFIG), "rb") as fh:
         cfg = tomllib.load(fh)
     specs = list(cfg.get("spec", []))
     with open(os.path.join(ROOT, cfg["include"]), "rb") as fh:
-        specs += tomllib.load(fh).get("spec", [])
+        lim = tomllib.load(fh)
+    specs += lim.get("spec", [])
+    at = {c["name"]: (c["process"], float(c["vdd"]), float(c["temp"])) for c in lim["corner"]}
     out = {}
     for s in specs:
         if s.get("stretch") or s.get("samples"):
             continue
-        out.setdefault(s["figure"], []).append((s["name"], s.get("min"), s.get("max")))
+        where = set(at[c] for c in s["corners"]) if s.get("corners") else None
+        out.setdefault(s["figure"], []).append((s["name"], s.get("min"), s.get("max"), where))
     return out
 
 
@@ -117,15 +123,19 @@ def main():
                             cells.append("no figure")
                             bad += 1
                             continue
-                        miss = [n for n, lo, hi in lim[bench + "." + f]
-                                if (lo is not None and x < lo) or (hi is not None and abs(x) > hi)]
+                        here = (corner.split("_")[0], float(v), float(t))
+                        miss = [n for n, lo, hi, where in lim[bench + "." + f]
+                                if (where is None or here in where)
+                                and ((lo is not None and x < lo) or (hi is not None and abs(x) > hi))]
                         cells.append(("%.4g" % x) + (" **miss** (%s)" % ", ".join(miss) if miss else ""))
                         bad += bool(miss)
                     md.append("| %s | %s | %s | %s |" % (corner.split("_")[0], v, t, " | ".join(cells)))
         md.append("")
     md.append("Rows held: " + "; ".join(
-        "%s: %s" % (f, ", ".join("%s %s" % (n, ("&ge; %g" % lo) if lo is not None else ("&le; %g" % hi))
-                                  for n, lo, hi in lim[f]))
+        "%s: %s" % (f, ", ".join("%s %s%s" % (n, ("&ge; %g" % lo) if lo is not None else ("&le; %g" % hi),
+                                              "" if where is None else " (only at %s)" % ", ".join(
+                                                  "%s %g V %g C" % w for w in sorted(where)))
+                                  for n, lo, hi, where in lim[f]))
         for f in sorted(lim) if f.split(".")[0] in BENCHES) + ".")
     md.append("")
     md.append("%d figure(s) missed or not measured." % bad)
