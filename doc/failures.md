@@ -223,3 +223,23 @@ the review scripts named in the item.
 
 38. **The fit crashed under the planted sleep slip** (awake minus sleep current negative).  Fix:
     the model draws its sleep current only while asleep.
+
+39. **The model bench's co-simulation dropped READY's fall** (tb/seq_model.spice, a scratch RTL
+    with N_RDY = 1, ff, 1.32 V, -40 C, case 11: READY stayed high 24 us after EN fell).  Cause:
+    ngspice 45's d_cosim drops or delays an output change that is still pending (within its
+    `delay`) when another input that changes an output reaches it first.  The model drops BIAS_OK
+    with EN, within picoseconds; BIAS_OK's event came 44 ps before EN's, so READY's fall (from
+    BIAS_OK) was lost when EN's (which moves PRE) followed.  Reproduced alone with kavs_seq.vvp:
+    EN 0.1 to 0.34 ns after BIAS_OK loses READY's fall, 0.3 to 0.6 ns delays it, 0.7 ns or EN first
+    is right; the window scales with `delay`, but a delay under 0.3 ns brings "time reversal"
+    errors from the Icarus shim.  Fix: d_cosim keeps 1 ns; BIAS_OK's adc_bridge takes 3 ns, the
+    others 1 ns, so EN's fall comes 2 ns first and BIAS_OK's fall then changes nothing; the bench
+    reads every d_cosim input event (eprint) and counts a failure for two output-changing inputs
+    (a clock rise, an EN edge, a BIAS_OK fall) within 1.5 ns that are not at one time.
+
+40. **The Icarus shim reported a time reversal in the model bench** (ss, 1.08 V, 85 C, case 8's
+    BIAS_OK fall at 16.55 us: "XSPICE time is behind vtime").  Cause: with the default
+    trapezoidal steps ngspice backed a step up behind a d_cosim input that Icarus had already
+    run; the co-simulation cannot go back.  Fix: gear and reltol 1e-4, as the model bench's
+    decks; the bench counts any such message of d_cosim or the shim in ngspice's log as a
+    failure.
