@@ -4,9 +4,11 @@ Design review table of kavsleepamp
 Every finding of the project's design reviews, each with its severity, what was built or why nothing
 was, the test or run that covers it, and its status now.  The reviews: the review of the plan
 (DR-1 to DR-11, "kavsleepamp: design review of the plan"), the second review of the plan (case 1
-below), the review of the first cut (FC-1 to FC-9, "Review of the first cut") and the review of the
-planned bias-generator change (RV-1 to RV-10, section 4).  Severity: S serious, M minor, L low; the
-plan's reviews used O (ordinary operation), L (limits and mode changes) and B (budgets).
+below), the review of the first cut (FC-1 to FC-9, "Review of the first cut"), the review of the
+planned bias-generator change (RV-1 to RV-10, section 4), and the two reviews of the bias-present
+flag, of its plan (RV3-1 to RV3-6) and of the flag as built (RV4, section 5).  Severity: S serious,
+M minor, L low; the plan's reviews used O (ordinary operation), L (limits and mode changes) and B
+(budgets).
 
 Figures named "extracted" come from the sign-off run that README's results tables name (commit
 f2fc49d), on the macro with the drawn core's extracted netlist (the other blocks schematic, with
@@ -154,9 +156,10 @@ row supply_off judges the worst.  Status: met, 67.1 nA at ff, 1.32 V, 85 C (extr
      - met: 0.37 mV at tt, at most 1.02 mV (extracted)
    * - FC-8 a missing bias input, READY rises
      - M
-     - the bias-present flag comes with the sequencer's bench and flow (third issue)
-     - none yet
-     - open: signoff/pending, bias_ok
+     - the bias-present flag BIAS_OK in kavs_pd, reviewed before it was built (section 5), and
+       the sequencer's READY held by it
+     - benches flag and seqcases (rows flag_*, seq_*), the logic bench
+     - met: see section 5
    * - FC-9 comments that contradict the design
      - M
      - comments corrected; house banners on every source file; one documents folder, doc/

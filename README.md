@@ -8,9 +8,10 @@ within 1 mV of its final value in at most 5 us.  Supplies 1.08 to 1.32 V, -40 to
 Every analog block is hand-written SPICE in transistors; the core (bias generator and first stage)
 is drawn in Magic Tcl from the kit's device generators and checked in KLayout (DRC), Magic (DRC,
 extraction) and netgen (LVS), and every row of the whole macro runs on its extracted netlist.  The
-wake-up sequencer is SystemVerilog co-simulated in ngspice.  The Verilog-A model, the sequencer's flow
-and the datasheet come with the third issue of the plan.  What is not built or not met stands in
-`signoff/pending`, which CI prints.
+wake-up sequencer is SystemVerilog, co-simulated in ngspice and taken through the kit's stock
+OpenROAD flow; a Verilog-A model, fitted at each corner from the macro's own runs, stands in for the
+transistors in long records (duty cycling) and in the sequencer's own bench.  The datasheet is
+[doc/datasheet.md](doc/datasheet.md).  What is not met stands in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -21,18 +22,18 @@ and the datasheet come with the third issue of the plan.  What is not built or n
           | kavs_bias     |  VBN VBNC VPRE   | kavs_seq (SV,     |--READY |
           | margin bias   |----------+       |  d_cosim in bench)|        |
           +---------------+          |       +--------+----------+        |
-                  |                  |                | PRE               |
-                  |         +--------v----------------v-------------------v--+
+                  |                  |           PRE  |   ^ BIAS_OK       |
+                  |         +--------v----------------v---+---------------v--+
                   |         | kavs_pd: EN=0 parks every branch off; a self-    |
                   |         | stopping kick starts the bias; PRE=1 ties O1 to  |
-                  |         | VPRE                                             |
+                  |         | VPRE; BIAS_OK from a current-ratio flag          |
                   |         +------------------------+-------------------------+
   INP, INN -->+---v-----------+   O1    +-------------v---+
               | kavs_fc       |-------->| kavs_cs         |----> OUT (5 pF)
               | PMOS in, fold,|         | NMOS CS, PMOS   |
               | WS mirror load|         | load, Cc + Rz   |
               +---------------+         +-----------------+
-  kavs_core = kavs_bias + kavs_fc (to be drawn)   kavs_amp = kavs_core + kavs_cs + kavs_pd
+  kavs_core = kavs_bias + kavs_fc (drawn)   kavs_amp = kavs_core + kavs_cs + kavs_pd
 ```
 
 | block | file | what it is |
@@ -40,9 +41,10 @@ and the datasheet come with the third issue of the plan.  What is not built or n
 | kavs_bias | cir/kavs_bias.spice | NMOS reference on IBIAS under its own cascode, its top lifted by a source follower; VBP from a cascoded copy; VBNC from a weak-inversion diode step (K = 20) on a replica sink at 75% of its current; VBPC from a weak-inversion step (K = 16) and an rppd drop on a replica load; VPRE, a replica of the stage-2 driver |
 | kavs_fc | cir/kavs_fc.spice | PMOS pair (W/L 80, weak inversion) on a 3.5 uA tail, 4 uA fold sinks, NMOS cascodes, wide-swing PMOS cascode mirror load in strong inversion, self-biased from its reference side (LG) |
 | kavs_cs | cir/kavs_cs.spice | NMOS common-source driver (8u/8u), 8 uA PMOS load on VBP, Cc 4.5 pF (cap_cmim) in series with Rz 36 kohm (rppd) |
-| kavs_pd | cir/kavs_pd.spice | EN=0 parking switches, the self-stopping start kick, the PRE switch from O1 to VPRE |
+| kavs_pd | cir/kavs_pd.spice | EN=0 parking switches, the self-stopping start kick, the PRE switch from O1 to VPRE, the bias-present flag BIAS_OK (a PMOS copy of VBP against a fraction of an NMOS copy of VBN, a bias-free floor with hysteresis, a loss detector) |
 | kavs_core, kavs_amp | cir/kavs_core.spice, cir/kavs_amp.spice | the core (bias + first stage, drawn: layout/kavs_core.tcl) and the whole macro |
-| kavs_seq | rtl/kavs_seq.sv | PRE with EN at once, falling N_PRE = 2 cycles after the 2-flop-synchronised EN; READY N_RDY = 5 cycles later; EN low clears all |
+| kavs_seq | rtl/kavs_seq.sv | PRE with EN at once, falling N_PRE = 2 cycles after the 2-flop-synchronised EN and BIAS_OK; READY N_RDY = 5 cycles later; EN low clears all, BIAS_OK low clears the count and READY (the wake restarts when it returns); through the stock OpenROAD flow by flow/run.sh |
+| kavs_amp model | model/kavs_amp.va | Verilog-A for OpenVAF: gain, two poles and a zero, slew, swing, offset, supply current, a continuous wake-up state; fitted per corner by model/fit.py in the sign-off bench `model` (model/bench.py) |
 
 ![The drawn core](doc/kavs_core_layout.png)
 
@@ -122,22 +124,26 @@ planted faults and the lock check, and its last line is the verdict.  Only **SIG
 signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its
 reason.  The limits are the specification's, locked in `signoff/kavsleepamp.limits.toml`.
 
-Also needed: ngspice 45 with XSPICE d_cosim and its Icarus bridge (ivlng), Icarus Verilog, the
-IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Magic, netgen and KLayout (with a Python that imports
-its `klayout` module, named by `PYTHON_EXE`), GNU make, and Python 3.11 with the packages in
-`requirements.txt`.
+Also needed: ngspice 45 with XSPICE d_cosim and its Icarus bridge (ivlng), Icarus Verilog, OpenVAF,
+OpenROAD-flow-scripts with the ihp-sg13g2 platform (`FLOW_HOME`), the IHP SG13G2 kit under
+`$PDK_ROOT/ihp-sg13g2`, Magic, netgen and KLayout (with a Python that imports its `klayout` module,
+named by `PYTHON_EXE`), GNU make, and Python 3.11; `make` installs the Python packages of
+`requirements.txt` itself.
 
 ## Set up and run
 
 ```
-python3 -m pip install -r requirements.txt
 make
+make test
 ```
 
-`make` builds the sequencer for d_cosim, signs off every configuration in `signoff/` and writes the
-results table above.  `make test` is what CI runs (`.ci/run`): build, pytest, then `signoff run`
-whole on each configuration.  While designing, one bench at one corner:
-`signoff sim signoff/kavsleepamp.toml wake --corner ss_1p08V_85C`.
+`make` installs the Python packages it needs (`make deps`), builds the sequencer for d_cosim, the
+model (OpenVAF) and the core's layout, signs off every configuration in `signoff/`, and writes the
+results tables here and in the datasheet and the datasheet's curves (`make results`, `make plots`).
+`make test` is what CI runs (`.ci/run`): the packages, the build, pytest, then `signoff run` whole on
+each configuration.  While designing, one bench at one corner:
+`signoff sim signoff/kavsleepamp.toml wake --corner ss_1p08V_85C`.  Outside CI: `make pvt` (the ac and
+wake benches over supply and temperature, doc/pvt.md), `make crossings`, `make rz-sweep`.
 
 ## Files
 
@@ -146,13 +152,20 @@ whole on each configuration.  While designing, one bench at one corner:
   `layout/magic_drc.tcl`, `layout/rules.py` the project's own layout checks; `mk/layout.mk`, `mk/checks.mk`
 - `tb/` the benches (plain ngspice decks), the bias fixture `tb/ibias.inc`, the logic drive and signal
   source `tb/drive.inc`, the sequencer's benches and the four-sequencer wrapper of the wake bench
-- `rtl/kavs_seq.sv`, `mk/seq.mk` the sequencer and its build
+- `rtl/kavs_seq.sv`, `mk/seq.mk` the sequencer and its build; `tb/kavs_seq_tb.sv` its Icarus bench,
+  `tb/seq_model.spice` with `tb/seq_model.py` its bench around the model in d_cosim,
+  `tb/kavs_seq_reset_tb.sv` the reset test that also runs on the routed netlist
+- `flow/` the sequencer's stock OpenROAD flow (`flow/run.sh`, its config, SDC and OpenSTA script), `mk/flow.mk`
+- `model/` the Verilog-A model, its fit (`model/fit.py`), the model bench (`model/bench.py`,
+  `model/decks.py`) and the fitted parameters of the last run (`model/params/`, made by
+  `tools/model_params.py`); `mk/model.mk`
 - `kavs/` the measuring code (raw reader, UGB and phase margin, settling, offset sigma, worst case,
   knee), called by the benches as post scripts; `tests/` its pytest tests, `tests/cases/` their inputs
   (made by `tests/cases/make_cases.py`), `tests/faults/` the planted faults
 - `signoff/` the two configurations (kavsleepamp.toml of kind models, kavs_core.toml of kind analog for
   the drawn core), the locked limits' copies, the pending list
-- `tools/` the results table, the Rz sweep (`make rz-sweep`), the crossings (`make crossings`), the
-  layout picture (`make layout-png`)
-- `doc/design_review.rst` every review finding with its test and status; `doc/failures.md` each design
-  failure with its cause and fix; `doc/crossings.md`, `doc/rz_sweep.md` the recorded sweeps
+- `tools/` the results tables, the curves (`make plots`), the supply and temperature grid (`make pvt`),
+  the Rz sweep (`make rz-sweep`), the crossings (`make crossings`), the layout picture (`make layout-png`)
+- `doc/datasheet.md` the datasheet and its curves (PNG); `doc/design_review.rst` every review finding
+  with its test and status; `doc/failures.md` each design failure with its cause and fix;
+  `doc/crossings.md`, `doc/rz_sweep.md`, `doc/pvt.md` the recorded sweeps
