@@ -10,8 +10,8 @@ flag, of its plan (RV3-1 to RV3-6) and of the flag as built (RV4, section 5).  S
 M minor, L low; the plan's reviews used O (ordinary operation), L (limits and mode changes) and B
 (budgets).
 
-Figures named "extracted" come from the sign-off run that README's results tables name (commit
-f2fc49d), on the macro with the drawn core's extracted netlist (the other blocks schematic, with
+Figures named "extracted" in sections 1 to 4 come from the sign-off run of commit f2fc49d, those of
+section 5 from the run of ccaeed8 that README's results tables name; both on the macro with the drawn core's extracted netlist (the other blocks schematic, with
 estimated wire loads); "schematic" from ``signoff sim`` runs of 2026-12-25 with ``--schematic`` or
 before the core was drawn; "review" from the reviewer's scripts (section 4).
 
@@ -211,7 +211,7 @@ twelve crossings).  Its findings, and what was done:
      - open: 49.6 mV at ss, 1.08 V, -40 C with fast resistors (schematic); signoff/pending
    * - RV-6 load-side reference cascode in triode at ff, 85 C
      - M
-     - analysis ("Design failures", 21): VSG(load) - V_x,p is about |VT| - 0.14 V - the margin,
+     - analysis ("Design failures", 21): VSG(load) - V_x,p is about ``|VT|`` - 0.14 V - the margin,
        and the gds-rule knee hardly moves with density, so no density closes both ss, 85 C (the
        NMOS cascode under LG) and ff, 85 C; a follower lift has no room at 1.08 V
      - row bias_ref_casc_p
@@ -268,22 +268,22 @@ built instead:
      - S
      - the flag compares currents, not a level: one PMOS unit on VBP (carries current only when VBN
        and VBNC both work) against a fraction of an NMOS unit on VBN
-     - RV3-TEST-1
-     - RV3-STATUS-1
+     - rows flag_rise and startup; kick_stop_on_vbn planted on a copy
+     - met: with the kick slip at ss, 1.08 V, -40 C, BIAS_OK and READY never rose in the flag and seqcases benches (``signoff sim`` on a copy); the fault entry is caught by startup (sign-off run of ccaeed8)
    * - RV3-2 the always-on pull-up costs 151 to 577 nA awake and trips at 240 to 767 nA of IBIAS
        (a bias input 25% low read "absent" at ff, -40 C)
      - S
      - no always-on pull-up: the ratio decides, and a weak leaker holds the node only while the
        flag is low
-     - RV3-TEST-2
-     - RV3-STATUS-2
+     - rows flag_trip_up, flag_idd
+     - met: trips up at 0.14 to 0.48 uA, 156 nA awake at tt (run of ccaeed8); a low input reads present (RV4-1)
    * - RV3-3 no hysteresis: a mid-level flag drawing up to 8.7 uA, and the flag toggling in every
        start at ff, -40 C and ss, -40 C (VBN undershoots 8 to 12%)
      - S
      - the leaker is switched off by the flag itself (rise and fall thresholds apart); a ratio is
        not moved by an undershoot common to both lines
-     - RV3-TEST-3
-     - RV3-STATUS-3
+     - rows flag_hyst, flag_ramp_edges, flag_start, flag_mid
+     - met: hysteresis ratio 1.30 to 2.01, one edge in every start, mid-level at most 168 ns (run of ccaeed8)
    * - RV3-4 READY gated by the flag alone rises before OUT is within 1 mV when the bias arrives late
        (32.5 mV at tt) and stays high 0.96 us after the bias is lost
      - S
@@ -291,20 +291,75 @@ built instead:
        the wake restarts when the bias returns; READY = counted flag AND the flag itself, so it falls
        at once
      - the logic bench (bias absent, late, lost at every count and with READY high, glitches,
-       random); RV3-TEST-4
-     - RV3-STATUS-4
+       random); bench seqcases: rows seq_late, seq_loss, seq_err, seq_toggle, seq_abort
+     - met: READY falls 0.22 to 0.39 us after a loss, every READY rise within 0.0001 mV (run of ccaeed8); the window before the fall is RV4-3
    * - RV3-5 18.9 nA more sleep current at ff, 1.32 V, 85 C (a sink's drain at VDD)
      - M
      - asleep, the flag's node is parked at VSS and both its legs are off
      - row supply_off
-     - RV3-STATUS-5
+     - met: 71.5 nA at ff, 1.32 V, 85 C with the flag (67.1 before it; run of ccaeed8)
    * - RV3-6 the logic benches break on the new port
      - M
      - the Icarus bench drives BIAS_OK as the macro gives it; the wake bench's wrapper takes one
        BIAS_OK per sequencer
      - rows logic_bench, logic_reset, wake
-     - RV3-STATUS-6
+     - done: logic_bench 0 failures, wake met at the five corners (run of ccaeed8)
 
 Found on the way, in the circuit as it was: awake with IBIAS absent the macro drew 435 nA at ff,
 1.32 V, 85 C and its nodes drifted on leakage (OUT between 0 and 0.29 V); the kick disarmed itself
 after 0.1 to 1 ms with no bias, and a bias arriving 150 us to 1.2 ms late still started within 1.7 us.
+
+The flag as built differs from the plan above in three places, each forced by simulation ("Design
+failures", 28 to 31): the leaker is a bias-free 23 nA reference from a long PMOS chain mirrored onto
+OKP (a full-drive NMOS leaker's gate current held the flag high with no bias); a fixed sink gives the
+flag a level to fall at, since a ratio alone never falls on a loss (VBP lags VBN); and a loss
+detector (okz, a copy of VBN that holds only while the bias follower conducts) pulls the NMOS
+fraction's gate up on a loss.  So a second fresh reviewer, given the specification and the flag as
+built, worked it (RV4).  It ran the project's benches through ``signoff sim`` on the extracted core
+at the five corners and seven crossings, 30 mismatch draws of the flag bench, and its own decks on the
+schematic: forced starting states, supply ramps with EN high, a scaled bias input, a slow EN edge and
+abrupt losses.  It did not run its hand decks on the extracted core, supply ramps at ff, 85 C, or
+leakage under mismatch.  It found no second operating point (five forced states at four corners
+each settled to the right one) and every flag row met.  Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 6 30 25 25
+
+   * - finding
+     - sev.
+     - fix, or reason for none
+     - test or run
+     - status
+   * - RV4-1 a bias input 60 to 70% low reads "present" (the flag trips up at 0.136 to 0.482 uA,
+       0.129 to 0.584 uA under mismatch), and at 0.3 to 0.4 uA READY rose with OUT 3.9 to 119 mV
+       off
+     - M
+     - none in the circuit: the specification fixes the bias input at 1 uA, and the flag's job
+       (FC-8) is a missing or collapsed bias; an absolute trip at 0.5 uA would need an absolute
+       reference that the macro does not have.  The datasheet asks for 0.75 to 1.5 uA, where the
+       reviewer's wake runs gave READY within 1 mV (at 0.5 uA too), and says that no other row was
+       run away from 1 uA
+     - row flag_trip_up (a bias input 25% low reads present); reviewer's wake_ib runs
+     - accepted, stated in the datasheet's known limits
+   * - RV4-2 a supply ramp with EN already high: READY rose at VDD 0.59 to 0.95 V (OUT up to
+       287 mV off at ss, 85 C, 100 us ramp)
+     - M
+     - none in the circuit: the specification's supply is 1.08 to 1.32 V, and no row runs below
+       it; the datasheet states that EN rises only once VDD is within its range (the system's
+       power-on reset)
+     - reviewer's seqx cases 1 and 2
+     - accepted, stated in the datasheet
+   * - RV4-3 after an abrupt loss of the bias input READY stays high 0.25 to 0.3 us with OUT 55 to
+       66 mV off
+     - L
+     - none beyond the loss detector: READY falls within the row's half clock period; the window is
+       stated in the datasheet
+     - row seq_loss; seqcases prints b_stale_mv
+     - accepted, stated in the datasheet
+   * - RV4-4 (measured, no fault) XFZU's 20 to 29 nA into VBN lowers ref_casc_n by 6 to 9 mV and
+       raises ref_match by 0.15 to 0.38 mV (9.59 mV at ff, -40 C against 10)
+     - L
+     - none: every bias row keeps its status
+     - rows bias_ref_casc_n, bias_ref_match
+     - see section 4 (RV-7) and the results tables

@@ -212,7 +212,11 @@ def bias(run, out, cap):
 
 def swing(run, out, cap):
     fig, ax = plt.subplots(figsize=SIZE)
-    for c in CORNERS:
+    # the swing bench runs at the corners its row names (the stretch row: ss, 1.08 V, -40 C)
+    have = [c for c in CORNERS if os.path.isdir(os.path.join(run, "spec", "swing", c))]
+    if not have:
+        fail("no run of bench swing in %s" % run)
+    for c in have:
         log = os.path.join(corner_dir(run, "swing", c), "run.log")
         pts = [(float(a), float(b)) for a, b in
                re.findall(r"^swing: OUT (\S+) V, gain (\S+) dB$", open(log).read(), re.M)]
@@ -223,7 +227,7 @@ def swing(run, out, cap):
     ax.axhline(60, color="tab:red", lw=0.6, ls="--", label="stretch row: 60 dB (ss, 1.08 V, -40 C)")
     ax.set_xlabel("OUT (V), held by a DC servo")
     ax.set_ylabel("open-loop gain (dB)")
-    ax.set_title("gain against output voltage", fontsize=9)
+    ax.set_title("open-loop gain against output voltage, %s" % ", ".join(have), fontsize=9)
     ax.legend(fontsize=6, ncol=2)
     ax.grid(True, lw=0.3)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
