@@ -51,6 +51,18 @@ VRCP scp dcp 0.3
 .control
 set num_threads=1
 op
+* the servo's operating point must be the intended one: OUT at VDD/2 and INN
+* near the common mode (a linear servo can find a far one), else no figure
+let dout = abs(v(out1) - v(mid))
+let dinn = abs(v(inn1) - 0.3)
+if dout > 1e-3
+  echo "ac: the servo did not hold OUT at VDD/2: off by $&dout V"
+  quit 1
+end
+if dinn > 0.05
+  echo "ac: the servo put INN $&dinn V from the common mode"
+  quit 1
+end
 let vds_cb = v(o1_2) - v(xc2.xf.fb)
 let vsd_pb = v(xc2.xf.xpb) - v(o1_2)
 echo "vds_cb = $&vds_cb" > ac.txt
