@@ -104,10 +104,14 @@ def main():
         md += ["## %s" % bench, "",
                "| corner | VDD (V) | T (C) | " + " | ".join(figs) + " |",
                "|---|---|---|" + "---|" * len(figs)]
+        verdicts = []
         for corner in CORNERS:
             points, rc, log = run(bench, corner)
             print("pvt: %s at %s: %d of %d points (signoff sim exit %d)"
                   % (bench, corner, len(points), len(VDDS) * len(TEMPS), rc))
+            # signoff sim's own verdict lines, kept as it printed them
+            verdicts.append("- %s at %s: `signoff sim` exit %d" % (bench, corner, rc))
+            verdicts += ["  - " + ln.strip() for ln in log.splitlines() if ln.startswith("row ")]
             for v in VDDS:
                 for t in TEMPS:
                     got = points.get((float(v), float(t)))
@@ -130,6 +134,9 @@ def main():
                         cells.append(("%.4g" % x) + (" **miss** (%s)" % ", ".join(miss) if miss else ""))
                         bad += bool(miss)
                     md.append("| %s | %s | %s | %s |" % (corner.split("_")[0], v, t, " | ".join(cells)))
+        md += ["", "What `signoff sim` printed of each row (it holds every row of the bench at every point"
+               " given with --at, also a row that names only another corner, such as buffer_tt, which"
+               " this table holds only at tt, 1.2 V, 27 C):", ""] + verdicts
         md.append("")
     md.append("Rows held: " + "; ".join(
         "%s: %s" % (f, ", ".join("%s %s%s" % (n, ("&ge; %g" % lo) if lo is not None else ("&le; %g" % hi),
