@@ -10,8 +10,9 @@ flag, of its plan (RV3-1 to RV3-6) and of the flag as built (RV4, section 5).  S
 M minor, L low; the plan's reviews used O (ordinary operation), L (limits and mode changes) and B
 (budgets).
 
-Figures named "extracted" in sections 1 to 4 come from the sign-off run of commit f2fc49d, those of
-section 5 from the run of ccaeed8 that README's results tables name; both on the macro with the drawn core's extracted netlist (the other blocks schematic, with
+Figures named "extracted" come from the sign-off run of commit b04ff46 that README's results tables
+name (sections 1 to 4 were first written from the run of f2fc49d and brought up to date from this one), on
+the macro with the drawn core's extracted netlist (the other blocks schematic, with
 estimated wire loads); "schematic" from ``signoff sim`` runs of 2026-12-25 with ``--schematic`` or
 before the core was drawn; "review" from the reviewer's scripts (section 4).
 
@@ -55,7 +56,7 @@ before the core was drawn; "review" from the reviewer's scripts (section 4).
      - O
      - 4 uA sinks against a 3.5 uA tail
      - row fold_peak (wake bench)
-     - met: 39 to 70 mV (extracted)
+     - met: 1.0 to 28.8 mV (extracted)
    * - DR-6 the slow-hot corner
      - L
      - five locked corners
@@ -66,12 +67,12 @@ before the core was drawn; "review" from the reviewer's scripts (section 4).
      - tb/wake.spice: OUT from 0 V and VDD, EN 10 ns after and before a CLK edge, each case its
        own sequencer (FC-6)
      - row wake at five corners
-     - met: at most 3.45 us (extracted, ss, -40 C)
+     - met: at most 3.52 us (extracted, ss, -40 C)
    * - DR-8 READY before OUT settles
      - L
      - N_RDY = 5 from the worst case
      - rows ready_err, ready_margin; planted sequencer slip ready_one_early
-     - met: READY at least 0.58 us after OUT is within 1 mV (extracted, ss, -40 C)
+     - met: READY at least 1.84 us after OUT is within 1 mV (extracted, ss, 85 C)
    * - DR-9 bias start with parked gates
      - L
      - a self-stopping kick (kavs_pd) fires at EN; a MOS capacitor on IBIAS
@@ -95,7 +96,7 @@ Case 1: a sleeping buffer with OUT low joins VDD to VSS through the input pair (
 LG and VBNC at VDD and O1 at VSS; a buffer sleeping with OUT low drew 92.8 uA at ff, 1.32 V, 85 C on a
 copy with the plan's states.  Fix: VBNC and LG park at VSS, VBPC at VDD ("Design failures", 3 and
 4).  Test: the supply bench holds OUT at 0 V, 0.3 V and VDD with INP at 0.3 V and 0 V; the locked
-row supply_off judges the worst.  Status: met, 67.1 nA at ff, 1.32 V, 85 C (extracted).
+row supply_off judges the worst.  Status: met, 71.5 nA at ff, 1.32 V, 85 C (extracted, with the bias flag).
 
 3. Review of the first cut
 --------------------------
@@ -115,8 +116,8 @@ row supply_off judges the worst.  Status: met, 67.1 nA at ff, 1.32 V, 85 C (extr
        cascodes 1 um long; the p side's loads in strong inversion
      - rows bias_ref_match (at most 10 mV), bias_ref_casc_n, bias_ref_casc_p (each at least
        0 mV above its knee)
-     - n side met: the reference cascode 171 mV or more above its knee (extracted).  bias_ref_match 3.2 to
-       9.4 mV, but 16.7 mV at ff, 1.32 V, 85 C; bias_ref_casc_p below its knee at four corners;
+     - n side met: the reference cascode 162 mV or more above its knee (extracted).  bias_ref_match 3.2 to
+       9.6 mV, but 17.1 mV at ff, 1.32 V, 85 C; bias_ref_casc_p below its knee at four corners;
        both open in signoff/pending ("Design failures", 21 and 22; RV-6)
    * - FC-2 the O1 window at 85 C
      - S
@@ -129,7 +130,7 @@ row supply_off judges the worst.  Status: met, 67.1 nA at ff, 1.32 V, 85 C (extr
        plus an rppd drop on a replica load at 80% (a pure step cannot reach the strong-inversion
        load's knee, "Design failures", 23)
      - bias bench: margins at five corners, margin_ratio_n and margin_ratio_p (85 C over -40 C)
-     - n ratio 1.29 at ss, 1.38 at ff, p ratio 1.08 and 1.26 (extracted; PTAT reads 1.54): the n side grows
+     - n ratio 1.29 at ss, 1.38 at ff, p ratio 1.06 and 1.26 (extracted; PTAT reads 1.54): the n side grows
        with temperature, the p side mostly does not (its rppd part is flat)
    * - FC-4 noise 112 nV/rtHz
      - M
@@ -187,7 +188,7 @@ twelve crossings).  Its findings, and what was done:
      - follower 0.5u/8u, NMOS switches 0.3u/0.3u, load cascodes narrower, loads 20 um2, copies'
        cascodes 1 um long ("Design failures", 17)
      - row supply_off
-     - met: 67.1 nA (extracted, ff, 1.32 V, 85 C)
+     - met: 71.5 nA (extracted, ff, 1.32 V, 85 C, with the bias flag)
    * - RV-2 O1 leaves its window at ss, 85 C (73.8 dB)
      - M
      - the long driver (FC-2)
@@ -197,7 +198,7 @@ twelve crossings).  Its findings, and what was done:
      - M
      - the follower at 4 uA/sq (its reviewer's own what-if)
      - row bias_ref_casc_n
-     - met: 171 mV or more above its knee (extracted)
+     - met: 162 mV or more above its knee (extracted)
    * - RV-4 the VBPC copy's cascode in triode at 1.08 V
      - M
      - none: removing it made VBPC follow VDD (p margin 40 mV at ss, -40 C, 100 mV at 1.32 V);
@@ -221,7 +222,7 @@ twelve crossings).  Its findings, and what was done:
      - cascodes 1 um long; the remaining mismatch at ff, 85 C is the cascodes' output
        conductance, not DIBL ("Design failures", 22)
      - row bias_ref_match
-     - met at tt (4.9 mV); open at ff, 85 C (16.7 mV)
+     - met at tt (5.1 mV); open at ff, 85 C (17.1 mV)
    * - RV-8 the kick does not fire when the bias arrives late at ff, 85 C
      - L
      - k parked low in sleep, the VBN copy that holds it low 1/67 of a unit
@@ -269,21 +270,21 @@ built instead:
      - the flag compares currents, not a level: one PMOS unit on VBP (carries current only when VBN
        and VBNC both work) against a fraction of an NMOS unit on VBN
      - rows flag_rise and startup; kick_stop_on_vbn planted on a copy
-     - met: with the kick slip at ss, 1.08 V, -40 C, BIAS_OK and READY never rose in the flag and seqcases benches (``signoff sim`` on a copy); the fault entry is caught by startup (sign-off run of ccaeed8)
+     - met: with the kick slip at ss, 1.08 V, -40 C, BIAS_OK and READY never rose in the flag and seqcases benches (``signoff sim`` on a copy); the fault entry is caught by startup (sign-off run of b04ff46)
    * - RV3-2 the always-on pull-up costs 151 to 577 nA awake and trips at 240 to 767 nA of IBIAS
        (a bias input 25% low read "absent" at ff, -40 C)
      - S
      - no always-on pull-up: the ratio decides, and a weak leaker holds the node only while the
        flag is low
      - rows flag_trip_up, flag_idd
-     - met: trips up at 0.14 to 0.48 uA, 156 nA awake at tt (run of ccaeed8); a low input reads present (RV4-1)
+     - met: trips up at 0.14 to 0.48 uA, 156 nA awake at tt (run of b04ff46); a low input reads present (RV4-1)
    * - RV3-3 no hysteresis: a mid-level flag drawing up to 8.7 uA, and the flag toggling in every
        start at ff, -40 C and ss, -40 C (VBN undershoots 8 to 12%)
      - S
      - the leaker is switched off by the flag itself (rise and fall thresholds apart); a ratio is
        not moved by an undershoot common to both lines
      - rows flag_hyst, flag_ramp_edges, flag_start, flag_mid
-     - met: hysteresis ratio 1.30 to 2.01, one edge in every start, mid-level at most 168 ns (run of ccaeed8)
+     - met: hysteresis ratio 1.30 to 2.01, one edge in every start, mid-level at most 168 ns (run of b04ff46)
    * - RV3-4 READY gated by the flag alone rises before OUT is within 1 mV when the bias arrives late
        (32.5 mV at tt) and stays high 0.96 us after the bias is lost
      - S
@@ -292,18 +293,18 @@ built instead:
        at once
      - the logic bench (bias absent, late, lost at every count and with READY high, glitches,
        random); bench seqcases: rows seq_late, seq_loss, seq_err, seq_toggle, seq_abort
-     - met: READY falls 0.22 to 0.39 us after a loss, every READY rise within 0.0001 mV (run of ccaeed8); the window before the fall is RV4-3
+     - met: READY falls 0.22 to 0.39 us after a loss, every READY rise within 0.0001 mV (run of b04ff46); the window before the fall is RV4-3
    * - RV3-5 18.9 nA more sleep current at ff, 1.32 V, 85 C (a sink's drain at VDD)
      - M
      - asleep, the flag's node is parked at VSS and both its legs are off
      - row supply_off
-     - met: 71.5 nA at ff, 1.32 V, 85 C with the flag (67.1 before it; run of ccaeed8)
+     - met: 71.5 nA at ff, 1.32 V, 85 C with the flag (run of b04ff46; 67.1 nA before it, run of f2fc49d)
    * - RV3-6 the logic benches break on the new port
      - M
      - the Icarus bench drives BIAS_OK as the macro gives it; the wake bench's wrapper takes one
        BIAS_OK per sequencer
      - rows logic_bench, logic_reset, wake
-     - done: logic_bench 0 failures, wake met at the five corners (run of ccaeed8)
+     - done: logic_bench 0 failures, wake met at the five corners (run of b04ff46)
 
 Found on the way, in the circuit as it was: awake with IBIAS absent the macro drew 435 nA at ff,
 1.32 V, 85 C and its nodes drifted on leakage (OUT between 0 and 0.29 V); the kick disarmed itself
