@@ -160,7 +160,7 @@ Made by `signoff run signoff/kavs_core.toml` (signoff 1.6c) on commit b04ff46, r
 <!-- results:end -->
 
 Between the corners: doc/pvt.md holds the ac and wake benches over a grid of supply (1.08, 1.2,
-1.32 V) and temperature (-40, 27, 85 C) at tt, ss and ff (`make pvt`, run on 5e08192): every
+1.32 V) and temperature (-40, 27, 85 C) at tt, ss and ff (`make pvt`, run on 1d7da91): every
 figure there meets its row.
 
 ## 5. Wake-up and power-down
