@@ -149,6 +149,7 @@ section 9 carries the same, with the known limits of use):
 - `noise`: stretch row, printed and gating nothing: 109 nV/rtHz at 10 kHz at tt_1p20V_27C against 80; at 10 kHz the input pair gives 49.5% of the noise power, the fold sinks 39.8%, the loads 10.5% (schematic run, tt)
 - `kavsleepamp:faults:ref_gate_on_drain`: a listed miss: the slip patches cir/kavs_bias.spice, which is now drawn, and this configuration simulates the drawn core's extracted netlist, so a schematic-only slip there reaches no bench (its run: startup met at every corner); the circuit slip of this configuration is now kick_stop_on_vbn in kavs_pd, which stays schematic; in kavs_core.toml the same patch is caught by LVS
 - `dcosim_scan`: found by the logic bench's work: ngspice 45's d_cosim can drop an output change pending within its 1 ns delay when another output-changing input arrives 0.1 to 0.6 ns later ("Design failures", 39); tb/seq_model.py checks the input times and ngspice's log for it, tb/wake.spice and tb/seqcases.spice do not yet: their sign-off logs of ccaeed8 hold no d_cosim or shim message (read), but a dropped change leaves none, and their input times are not checked
+- `flag_idd_replica`: found at the last review: tb/flag.spice takes the flag's awake current (row flag_idd) from replicas of its supply branches whose sizes are copied from cir/kavs_pd.spice (XFU, XFZU, XFR1..4); a resize in kavs_pd would not reach them, and nothing checks that the two agree
 
 ## Sign-off
 
