@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------
 * kavs_cs.spice  -  common-source second stage, Miller Cc with nulling Rz
 *------------------------------------------------------------------------------
-.subckt kavs_cs VDD VSS O1 OUT VBP
+.subckt kavs_cs VDD VSS O1 OUT VBP PRE EN
 
 * driver and load, 8 uA
 XMD  OUT  O1   VSS  VSS  sg13_lv_nmos  w=8u  l=8u  ng=8    ; 8 uA/sq: O1 = its VGS clears the NMOS cascode at ff, 85 C; long for gain at OUT = 0.3 V (FC-2)

@@ -104,6 +104,34 @@ def ugb_pm(f, h):
     return ugb, 180.0 + phase
 
 
+def gain_margin(f, h):
+    """Gain margin of a loop gain h in positive sense, in dB.
+
+    The phase is unwrapped from the lowest frequency as in ugb_pm; the phase
+    crossover is the first frequency above the unity-gain frequency where the
+    phase falls through -180 deg, interpolated linearly in log f, and |h| there
+    is interpolated in log|h| against log f.  GM = -20 log10 |h| at that point.
+
+    Raises if h has no unity-gain frequency (as ugb_pm) or if its phase does
+    not reach -180 deg above it within the sweep: the margin is then not
+    measured, and a wider sweep is needed.
+    """
+    ugb, _ = ugb_pm(f, h)
+    f, h = _pair(f, h, "frequency", "gain")
+    h = np.asarray(h, dtype=np.complex128)
+    ph = np.degrees(np.unwrap(np.angle(h)))
+    lm = np.log(np.abs(h))
+    cand = np.nonzero((f[1:] > ugb) & (ph[:-1] > -180.0) & (ph[1:] <= -180.0))[0]
+    if cand.size == 0:
+        raise MeasureError("phase does not reach -180 deg above the unity-gain frequency "
+                           "%.4g Hz within the sweep (to %.4g Hz)" % (ugb, f[-1]))
+    k = int(cand[0]) + 1               # ph[k-1] > -180 >= ph[k]
+    lf0, lf1 = math.log(f[k - 1]), math.log(f[k])
+    a = (-180.0 - ph[k - 1]) / (ph[k] - ph[k - 1])
+    lmx = lm[k - 1] + a * (lm[k] - lm[k - 1])
+    return -20.0 * lmx / math.log(10.0)
+
+
 def _from(t, v, t0):
     """The samples of v at t >= t0, with v interpolated at t0 put first."""
     t, v = _pair(t, v, "time", "signal", increasing="loose")

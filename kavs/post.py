@@ -10,8 +10,8 @@ import sys
 
 import numpy as np
 
-from .measure import (MeasureError, cross_time, dc_gain_db, knee_gds, max_after,
-                      settling_time, time_mean, ugb_pm, value_at, worst)
+from .measure import (MeasureError, cross_time, dc_gain_db, gain_margin, knee_gds,
+                      max_after, settling_time, time_mean, ugb_pm, value_at, worst)
 from .raw import RawError, read_raw
 
 SETTLE_WINDOW = 1e-6      # s: the run's last 1 us gives the settled values
@@ -539,8 +539,82 @@ def bench_seqcases(d):
     return out
 
 
+def bench_kick(d):
+    """DIR/kick.raw: exactly one transient plot, time, out1 (array reset to 0 V)
+    and out2 (array reset to VDD), with arr1 and arr2.  DIR/kick.txt: vdd and
+    t_smp, the sampling switch's closing edge.
+
+    Per case, with the settled value the time average over the run's last 1 us:
+      t_kick     t_smp to out's last exit from +-1 mV of settled
+      overshoot  out's swing past settled after its deepest point (the lowest
+                 for case 1, the highest for case 2), over that depth, in %
+    Prints t_kick_us and overshoot_pct (the worse case of each), then
+    t_kick0_us, t_kickv_us, overshoot0_pct, overshootv_pct, depth0_mv,
+    depthv_mv (per case: array at 0 V, at VDD).
+    """
+    path = os.path.join(d, "kick.raw")
+    p = _only(_plots(path), path, "transient")
+    t = _tran(p, path)
+    prm = read_params(os.path.join(d, "kick.txt"), ("vdd", "t_smp"))
+    t_smp, t_end = prm["t_smp"], t[-1]
+    w0 = t_end - SETTLE_WINDOW
+    if not t[0] < t_smp < w0:
+        raise PostError("kick.txt: t_smp = %g is not inside the run before its settling window"
+                        % t_smp)
+    res = {}
+    for k, sense in ((1, -1.0), (2, +1.0)):
+        out = np.asarray(p.get("out%d" % k).real, dtype=float)
+        p.get("arr%d" % k)        # in the contract
+        try:
+            settled = time_mean(t, out, w0, t_end)
+            t_kick = settling_time(t, out, settled, WAKE_BAND, t_smp)
+        except MeasureError as e:
+            raise PostError("case %d: %s" % (k, e)) from None
+        after = t >= t_smp
+        ta, va = t[after], out[after]
+        dev = sense * (va - settled)            # the kick's own direction positive
+        j = int(np.argmax(dev))
+        depth = dev[j]
+        if not depth > WAKE_BAND:
+            raise PostError("case %d: OUT moved %.3g mV on the kick: the array did not reach it"
+                            % (k, depth * 1e3))
+        past = max(0.0, float(np.max(-dev[j:])))
+        res[k] = (t_kick, 100.0 * past / depth, depth)
+    return [("t_kick_us", max(res[1][0], res[2][0]) * 1e6),
+            ("overshoot_pct", max(res[1][1], res[2][1])),
+            ("t_kick0_us", res[1][0] * 1e6), ("t_kickv_us", res[2][0] * 1e6),
+            ("overshoot0_pct", res[1][1]), ("overshootv_pct", res[2][1]),
+            ("depth0_mv", res[1][2] * 1e3), ("depthv_mv", res[2][2] * 1e3)]
+
+
+def bench_light(d):
+    """DIR/light.raw: exactly one AC plot, frequency, h_20f and h_1p: the 0.3 V
+    buffer's loop gain in positive sense with 20 fF and with 1 pF on OUT.
+
+    Prints pm_deg and gm_db (the lower of the two loads' margins), then
+    pm_20f_deg, gm_20f_db, ugb_20f_hz, pm_1p_deg, gm_1p_db, ugb_1p_hz.
+    """
+    path = os.path.join(d, "light.raw")
+    p = _only(_plots(path), path, "AC")
+    if p.names[0] != "frequency" or p.flags != "complex":
+        raise PostError("%s: plot '%s' is not an AC plot" % (path, p.plotname))
+    f = p.scale.real
+    out = {}
+    for tag in ("20f", "1p"):
+        h = p.get("h_" + tag)
+        ugb, pm = ugb_pm(f, h)
+        out[tag] = (pm, gain_margin(f, h), ugb)
+    return [("pm_deg", min(out["20f"][0], out["1p"][0])),
+            ("gm_db", min(out["20f"][1], out["1p"][1])),
+            ("pm_20f_deg", out["20f"][0]), ("gm_20f_db", out["20f"][1]),
+            ("ugb_20f_hz", out["20f"][2]),
+            ("pm_1p_deg", out["1p"][0]), ("gm_1p_db", out["1p"][1]),
+            ("ugb_1p_hz", out["1p"][2])]
+
+
 BENCHES = {"ac": bench_ac, "wake": bench_wake, "bias": bench_bias, "core": bench_core,
-           "flag": bench_flag, "seqcases": bench_seqcases}
+           "flag": bench_flag, "seqcases": bench_seqcases, "kick": bench_kick,
+           "light": bench_light}
 
 
 def main(argv=None):

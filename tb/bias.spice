@@ -42,7 +42,7 @@ XS2 cm inp2 0 kavs_src
 XI2 vdd ib2 ibias_fix
 * DUT 2: the macro built at deck level (as kavs_amp), so that the core's inner nets can be probed
 XC2  vdd 0 ib2 inp2 o2 o1_2 vbp2 vbpc2 vbn2 vbnc2 vpre2 lg2 kavs_core
-XCS2 vdd 0 o1_2 o2 vbp2 kavs_cs
+XCS2 vdd 0 o1_2 o2 vbp2 0 vdrv kavs_cs
 XPD2 vdd 0 vdrv 0 ib2 vbp2 vbpc2 vbn2 vbnc2 lg2 o1_2 vpre2 ok2 kavs_pd
 CF2  ok2 0 2f   ; a flop's input
 XW2  0 o1_2 vbp2 vbpc2 vbn2 vbnc2 lg2 vpre2 ib2 inp2 o2 kavs_wires

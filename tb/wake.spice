@@ -58,7 +58,7 @@ XP1 vdd 0 pre_a1 prep1 kavs_drv
 XS1 vin inp1 0 kavs_src
 * case 1: the macro built at deck level (as kavs_amp), so that the core's inner nets can be probed
 XC1  vdd 0 ib1 inp1 o1 o1_1 vbp1 vbpc1 vbn1 vbnc1 vpre1 lg1 kavs_core
-XCS1 vdd 0 o1_1 o1 vbp1 kavs_cs
+XCS1 vdd 0 o1_1 o1 vbp1 prep1 enp1 kavs_cs
 XPD1 vdd 0 enp1 prep1 ib1 vbp1 vbpc1 vbn1 vbnc1 lg1 o1_1 vpre1 ok1 kavs_pd
 CF1  ok1 0 2f   ; a flop's input
 XW1  0 o1_1 vbp1 vbpc1 vbn1 vbnc1 lg1 vpre1 ib1 inp1 o1 kavs_wires
@@ -70,7 +70,7 @@ XP2 vdd 0 pre_a2 prep2 kavs_drv
 XS2 vin inp2 0 kavs_src
 * case 2: the macro built at deck level (as kavs_amp), so that the core's inner nets can be probed
 XC2  vdd 0 ib2 inp2 o2 o1_2 vbp2 vbpc2 vbn2 vbnc2 vpre2 lg2 kavs_core
-XCS2 vdd 0 o1_2 o2 vbp2 kavs_cs
+XCS2 vdd 0 o1_2 o2 vbp2 prep2 enp2 kavs_cs
 XPD2 vdd 0 enp2 prep2 ib2 vbp2 vbpc2 vbn2 vbnc2 lg2 o1_2 vpre2 ok2 kavs_pd
 CF2  ok2 0 2f   ; a flop's input
 XW2  0 o1_2 vbp2 vbpc2 vbn2 vbnc2 lg2 vpre2 ib2 inp2 o2 kavs_wires
@@ -82,7 +82,7 @@ XP3 vdd 0 pre_a3 prep3 kavs_drv
 XS3 vin inp3 0 kavs_src
 * case 3: the macro built at deck level (as kavs_amp), so that the core's inner nets can be probed
 XC3  vdd 0 ib3 inp3 o3 o1_3 vbp3 vbpc3 vbn3 vbnc3 vpre3 lg3 kavs_core
-XCS3 vdd 0 o1_3 o3 vbp3 kavs_cs
+XCS3 vdd 0 o1_3 o3 vbp3 prep3 enp3 kavs_cs
 XPD3 vdd 0 enp3 prep3 ib3 vbp3 vbpc3 vbn3 vbnc3 lg3 o1_3 vpre3 ok3 kavs_pd
 CF3  ok3 0 2f   ; a flop's input
 XW3  0 o1_3 vbp3 vbpc3 vbn3 vbnc3 lg3 vpre3 ib3 inp3 o3 kavs_wires
@@ -94,7 +94,7 @@ XP4 vdd 0 pre_a4 prep4 kavs_drv
 XS4 vin inp4 0 kavs_src
 * case 4: the macro built at deck level (as kavs_amp), so that the core's inner nets can be probed
 XC4  vdd 0 ib4 inp4 o4 o1_4 vbp4 vbpc4 vbn4 vbnc4 vpre4 lg4 kavs_core
-XCS4 vdd 0 o1_4 o4 vbp4 kavs_cs
+XCS4 vdd 0 o1_4 o4 vbp4 prep4 enp4 kavs_cs
 XPD4 vdd 0 enp4 prep4 ib4 vbp4 vbpc4 vbn4 vbnc4 lg4 o1_4 vpre4 ok4 kavs_pd
 CF4  ok4 0 2f   ; a flop's input
 XW4  0 o1_4 vbp4 vbpc4 vbn4 vbnc4 lg4 vpre4 ib4 inp4 o4 kavs_wires
