@@ -9,8 +9,8 @@ import os
 import numpy as np
 import pytest
 
-from kavs.measure import (MeasureError, cross_time, dc_gain_db, knee, settling_time,
-                          sigma, ugb_pm, worst)
+from kavs.measure import (MeasureError, cross_time, dc_gain_db, gain_margin, knee,
+                          settling_time, sigma, ugb_pm, worst)
 from kavs.raw import read_raw
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
@@ -118,3 +118,20 @@ def test_cross_time():
     assert cross_time(t, v, 0.5, rising=False, which="last") == pytest.approx(3.5)
     with pytest.raises(MeasureError):
         cross_time(t, v, 2.0)
+
+
+@pytest.mark.parametrize("vec", ["h_20f", "h_1p"])
+def test_three_pole_gain_margin(vec):
+    p = read_raw(os.path.join(CASES, "light.ngraw"))[0]
+    exact = _json("light.json")[vec]
+    f = p.scale.real
+    assert gain_margin(f, p.get(vec)) == pytest.approx(exact["gm_db"], abs=0.05)
+    ugb, pm = ugb_pm(f, p.get(vec))
+    assert ugb == pytest.approx(exact["ugb_hz"], rel=0.005)
+    assert pm == pytest.approx(exact["pm_deg"], abs=0.2)
+
+
+def test_gain_margin_refuses():
+    p = read_raw(os.path.join(CASES, "light_short.ngraw"))[0]
+    with pytest.raises(MeasureError, match="-180"):
+        gain_margin(p.scale.real, p.get("h_20f"))      # phase crossover above the sweep

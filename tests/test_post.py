@@ -270,3 +270,67 @@ def test_flag_never_falls(tmp_path):
     (tmp_path / "flag.txt").write_text(txt.replace("t_peak = 4.500000e-05", "t_peak = 8.200000e-05"))
     rc, out, err = run("flag", tmp_path)
     assert rc != 0 and out == "" and "never falls" in err
+
+
+LIGHT = ["pm_deg", "gm_db", "pm_20f_deg", "gm_20f_db", "ugb_20f_hz", "pm_1p_deg", "gm_1p_db",
+         "ugb_1p_hz"]
+
+
+def test_light(tmp_path):
+    """Light-load loop gains (tb/light.spice), on three-pole responses with exact margins."""
+    rc, out, err = run("light", lay(tmp_path, {"light.ngraw": "light.raw"}))
+    assert rc == 0, err
+    got = figures(out)
+    e = expected("light.json")
+    assert list(got) == LIGHT
+    for tag in ("20f", "1p"):
+        assert got["pm_%s_deg" % tag] == pytest.approx(e["h_" + tag]["pm_deg"], abs=0.2)
+        assert got["gm_%s_db" % tag] == pytest.approx(e["h_" + tag]["gm_db"], abs=0.05)
+        assert got["ugb_%s_hz" % tag] == pytest.approx(e["h_" + tag]["ugb_hz"], rel=0.005)
+    assert got["pm_deg"] == min(got["pm_20f_deg"], got["pm_1p_deg"])   # 1 pF here
+    assert got["gm_db"] == min(got["gm_20f_db"], got["gm_1p_db"])
+
+
+def test_light_short_sweep(tmp_path):
+    """A sweep that ends below the phase crossover: no gain margin, no figure."""
+    rc, out, err = run("light", lay(tmp_path, {"light_short.ngraw": "light.raw"}))
+    assert rc != 0 and out == "" and "-180" in err
+
+
+KICK = ["t_kick_us", "overshoot_pct", "t_kick0_us", "t_kickv_us", "overshoot0_pct",
+        "overshootv_pct", "depth0_mv", "depthv_mv"]
+
+
+def test_kick(tmp_path):
+    """The sampling array's kick (tb/kick.spice): a damped cosine (array at 0 V) and a plain
+    exponential (array at VDD), with closed-form settling and overshoot; the worst time comes
+    from one case and the worst overshoot from the other."""
+    rc, out, err = run("kick", lay(tmp_path, {"kick.ngraw": "kick.raw", "kick.txt": "kick.txt"}))
+    assert rc == 0, err
+    got = figures(out)
+    e = expected("kick.json")["printed"]
+    assert list(got) == KICK
+    for k in ("t_kick_us", "t_kick0_us", "t_kickv_us"):
+        assert got[k] == pytest.approx(e[k], abs=1e-3), k          # 1 ns
+    for k in ("overshoot_pct", "overshoot0_pct"):
+        assert got[k] == pytest.approx(e[k], abs=0.05), k          # the 1 ns grid near the peak
+    assert got["overshootv_pct"] == 0.0
+    for k in ("depth0_mv", "depthv_mv"):
+        assert got[k] == pytest.approx(e[k], abs=1e-6), k
+    assert got["t_kick_us"] == max(got["t_kick0_us"], got["t_kickv_us"])
+    assert got["overshoot_pct"] == max(got["overshoot0_pct"], got["overshootv_pct"])
+
+
+def test_kick_needs_edge_inside(tmp_path):
+    """A sampling edge inside the settling window: refused."""
+    lay(tmp_path, {"kick.ngraw": "kick.raw"})
+    txt = open(os.path.join(CASES, "kick.txt")).read()
+    (tmp_path / "kick.txt").write_text(txt.replace("t_smp = 1.000000e-06", "t_smp = 3.500000e-06"))
+    rc, out, err = run("kick", tmp_path)
+    assert rc != 0 and out == "" and "t_smp" in err
+
+
+def test_kick_no_file(tmp_path):
+    lay(tmp_path, {"kick.ngraw": "kick.raw"})
+    rc, out, err = run("kick", tmp_path)
+    assert rc != 0 and out == "" and "kick.txt" in err

@@ -499,6 +499,99 @@ def core_case():
                                         "margin_mv": min(mn, mp) * 1e3}})
 
 
+# ---- three-pole loop gains: gain margin; the kick of the sampling array ----
+
+def three_pole(f, a0, f1, f2, f3):
+    s = 1j * f
+    return a0 / ((1 + s / f1) * (1 + s / f2) * (1 + s / f3))
+
+
+def _bisect(g, lo, hi):
+    """The root of an increasing g between lo and hi, in log f, to 1e-13."""
+    for _ in range(200):
+        mid = np.sqrt(lo * hi)
+        lo, hi = (mid, hi) if g(mid) < 0 else (lo, mid)
+    return float(np.sqrt(lo * hi))
+
+
+def three_pole_exact(a0, f1, f2, f3):
+    """UGB where |H| = 1, PM = 180 - sum atan(f/fk) there; the phase crossover
+    where sum atan(f/fk) = 180 deg and GM = -20 log10 |H| there.  Both found by
+    bisection on the closed forms (|H| falls and the phase lag rises with f)."""
+    mag = lambda f: abs(three_pole(f, a0, f1, f2, f3))
+    lag = lambda f: np.degrees(np.arctan(f / f1) + np.arctan(f / f2) + np.arctan(f / f3))
+    u = _bisect(lambda f: 1.0 - mag(f), 1e-3, 1e12)
+    f180 = _bisect(lambda f: lag(f) - 180.0, 1e-3, 1e12)
+    return {"a0": a0, "f1": f1, "f2": f2, "f3": f3, "ugb_hz": u,
+            "pm_deg": float(180.0 - lag(u)), "f180_hz": f180,
+            "gm_db": float(-20 * np.log10(mag(f180)))}
+
+
+def light_case():
+    """light.ngraw (AC plot: frequency, h_20f, h_1p, three-pole loop gains) and
+    light.json, their exact UGB, phase margin and gain margin; light_short.ngraw
+    swept only to 10 MHz: above both unity-gain frequencies, below both phase
+    crossovers (no gain margin)."""
+    f = np.logspace(0, 10, 10 * 40 + 1)               # 1 Hz .. 10 GHz, 40 points a decade
+    g20, g1p = (3e4, 300.0, 2e7, 4e7), (3e4, 300.0, 6e6, 3e7)
+    vecs = [("frequency", "frequency", f), ("h_20f", "voltage", three_pole(f, *g20)),
+            ("h_1p", "voltage", three_pole(f, *g1p))]
+    write_raw(os.path.join(HERE, "light.ngraw"), [("AC Analysis", "complex", vecs)])
+    cut = f <= 1e7
+    write_raw(os.path.join(HERE, "light_short.ngraw"),
+              [("AC Analysis", "complex", [(n, t, v[cut]) for n, t, v in vecs])])
+    save_json("light.json", {"h_20f": three_pole_exact(*g20), "h_1p": three_pole_exact(*g1p)})
+
+
+def kick_case():
+    """kick.ngraw (transient: time, out1, out2, arr1, arr2), kick.txt and kick.json.
+    From t_smp, case 1 (array at 0 V) is a damped cosine below its settled value,
+    out1 = s - D1 exp(-x/tau1) cos(w x), x = t - t_smp: deepest at x = 0, its
+    overshoot peak where tan(w x) = -1/(w tau1), overshoot exp(-x/tau1) cos(atan(1/(w tau1)));
+    case 2 (array at VDD) a plain exponential above it, out2 = s + D2 exp(-x/tau2):
+    no overshoot, back within 1 mV at tau2 ln(D2/1 mV).  Case 1's last exit from
+    the 1 mV band is found by bisection on the closed form, between the extrema
+    that bracket it.  Both are flat long before the run's last 1 us."""
+    s, vdd, t_smp, t_end = 0.3, 1.2, 1e-6, 4e-6
+    d1, tau1, w = 0.26, 50e-9, 2 * np.pi / 400e-9
+    d2, tau2 = 0.80, 40e-9
+    t = np.arange(0, 4001) * 1e-9                      # 1 ns steps, as the bench's 1n print step
+    x = np.clip(t - t_smp, 0, None)
+    on = t >= t_smp
+    out1 = np.where(on, s - d1 * np.exp(-x / tau1) * np.cos(w * x), s)
+    out2 = np.where(on, s + d2 * np.exp(-x / tau2), s)
+    arr1 = np.where(on, out1, 0.0)
+    arr2 = np.where(on, out2, vdd)
+    write_raw(os.path.join(HERE, "kick.ngraw"),
+              [("Transient Analysis", "real", [("time", "time", t), ("out1", "voltage", out1),
+                                               ("out2", "voltage", out2),
+                                               ("arr1", "voltage", arr1),
+                                               ("arr2", "voltage", arr2)])])
+    with open(os.path.join(HERE, "kick.txt"), "w") as fh:
+        fh.write("vdd = %.6e\nt_smp = %.6e\n" % (vdd, t_smp))
+    phi = np.arctan(1.0 / (w * tau1))
+    xo = (np.pi - phi) / w                              # the first overshoot peak
+    over1 = 100.0 * np.exp(-xo / tau1) * np.cos(phi)
+    # extrema of the cosine's envelope-weighted swing: x_k = (k pi - phi)/w; the last
+    # extremum above 1 mV, then the band's crossing after it
+    dev = lambda x: d1 * np.exp(-x / tau1) * np.cos(w * x)
+    k = 0
+    while abs(dev((k + 1) * np.pi / w - phi / w)) > 1e-3:
+        k += 1
+    xa, xb = max(0.0, (k * np.pi - phi) / w), ((k + 1) * np.pi - phi) / w
+    sgn = np.sign(dev(xa))
+    for _ in range(200):
+        xm = 0.5 * (xa + xb)
+        xa, xb = (xm, xb) if sgn * dev(xm) > 1e-3 else (xa, xm)
+    t1 = 0.5 * (xa + xb)
+    t2 = tau2 * np.log(d2 / 1e-3)
+    save_json("kick.json", {"printed": {
+        "t_kick_us": max(t1, t2) * 1e6, "overshoot_pct": over1,
+        "t_kick0_us": t1 * 1e6, "t_kickv_us": t2 * 1e6,
+        "overshoot0_pct": over1, "overshootv_pct": 0.0,
+        "depth0_mv": d1 * 1e3, "depthv_mv": d2 * 1e3}})
+
+
 if __name__ == "__main__":
     if shutil.which("ngspice") is None:
         raise SystemExit("make_cases: ngspice is not on PATH")
@@ -513,3 +606,5 @@ if __name__ == "__main__":
     core_case()
     seqcases_case()
     flag_case()
+    light_case()
+    kick_case()
