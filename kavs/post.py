@@ -213,7 +213,7 @@ def _replica(plots, name, path):
 
 
 BIAS_SWEEPS = ("ir_c", "irp_c", "ircn_c", "ircp_c", "ir_m40", "irp_m40", "ir_85", "irp_85")
-BIAS_NODES = ("fa", "fb", "xr", "xpa", "xpb", "ib", "lg")
+BIAS_NODES = ("fa", "fb", "xr", "xpa", "xpb", "ib", "lg", "zp", "yp")
 BIAS_TAGS = ("c", "m40", "85")
 
 
@@ -225,8 +225,9 @@ def bench_bias(d):
     the corner's temperature) and ir_m40, irp_m40, ir_85, irp_85 (sink and load
     at -40 C and 85 C); no other plots.  DIR/bias.txt: t_en, vdd and, for each
     tag c, m40, 85, the enabled DUT's fa, fb (fold nodes), xr (reference lower
-    device's drain), xpa, xpb (load lower devices' drains), ib (IBIAS) and lg
-    (the load's gate), as fa_c, fa_m40, ...
+    device's drain), xpa, xpb (load lower devices' drains), ib (IBIAS), lg
+    (the load's gate), zp and yp (kavs_bias's p-side step source and replica
+    load drain, the rppd between them), as fa_c, fa_m40, ...
 
     A knee is the lowest |VDS| above which gds <= 2 x gds at 0.5 V.  Prints,
     from t_en: t_bias_us (last time any of vbn, vbnc, vbp, vbpc is outside 1%
@@ -235,7 +236,13 @@ def bench_bias(d):
     (vx - knee), knee_p_mv, vxp_mv (min of vdd - xpa, vdd - xpb), margin_p_mv,
     ref_match_mv (max of |xr - fa|, |xr - fb|, |xpa - xpb|), ref_casc_n_mv
     (ib - xr - knee of ircn), ref_casc_p_mv (xpa - lg - knee of ircp); then
-    margin_ratio_n and margin_ratio_p (margin at 85 C over margin at -40 C).
+    margin_ratio_n and margin_ratio_p (margin at 85 C over margin at -40 C);
+    then the p side (RV5-4) at the corner's temperature: ref_match_p_mv
+    (|xpa - xpb|, the two loads' VSD difference) and the reference-side
+    margin's parts, vdd - xpa - knee_p = rep_p + drop_p + step_p: rep_p_mv
+    (vdd - yp - knee_p, the replica load's VSD less the knee), drop_p_mv
+    (yp - zp, the rppd drop), step_p_mv (zp - xpa, VSG of the step device less
+    VSG of the load cascode); step_ratio_p (step at 85 C over step at -40 C).
     """
     path = os.path.join(d, "bias.raw")
     plots = _plots(path)
@@ -282,6 +289,9 @@ def bench_bias(d):
         for g in ("m40", "85"):
             if not (margin[g][2] > 0 and margin[g][5] > 0):
                 raise MeasureError("a margin at %s is not positive: no ratio" % g)
+        step = {g: v("zp", g) - v("xpa", g) for g in BIAS_TAGS}
+        if not step["m40"] > 0:
+            raise MeasureError("the p-side step at m40 is not positive: no ratio")
         out = [("t_bias_us", t_bias * 1e6),
                ("vibias_max_v", max_after(t, ibias, t_en)),
                ("idd_peak_ua", max_after(t, idd, t_en) * 1e6),
@@ -290,7 +300,12 @@ def bench_bias(d):
                ("ref_match_mv", ref * 1e3),
                ("ref_casc_n_mv", casc_n * 1e3), ("ref_casc_p_mv", casc_p * 1e3),
                ("margin_ratio_n", margin["85"][2] / margin["m40"][2]),
-               ("margin_ratio_p", margin["85"][5] / margin["m40"][5])]
+               ("margin_ratio_p", margin["85"][5] / margin["m40"][5]),
+               ("ref_match_p_mv", abs(v("xpa", "c") - v("xpb", "c")) * 1e3),
+               ("rep_p_mv", (vdd - v("yp", "c") - kp) * 1e3),
+               ("drop_p_mv", (v("yp", "c") - v("zp", "c")) * 1e3),
+               ("step_p_mv", step["c"] * 1e3),
+               ("step_ratio_p", step["85"] / step["m40"])]
     except MeasureError as e:
         raise PostError(str(e)) from None
     return out

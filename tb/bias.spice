@@ -16,6 +16,13 @@
 * ref_match_mv: worst |reference lower device's VDS - its copies'| (FC-1).
 * The two margins again at -40 C and 85 C (same process and supply) give
 * margin_ratio_n and margin_ratio_p (FC-3: PTAT reads about 1.5).
+* p side (RV5-4): ref_match_p_mv = |V(xpa) - V(xpb)|, the two loads' VSD
+* difference; the reference-side margin split as kavs_bias builds it,
+*   VDD - xpa = VSD(XMRP) + (yp - zp) + (zp - xpa)
+*   rep_p_mv   replica load XMRP's VSD less the load's knee
+*   drop_p_mv  the rppd drop, yp - zp
+*   step_p_mv  the weak-inversion step VSG(XMBP) - VSG(XMPA) = zp - xpa
+* and step_ratio_p (the step at 85 C over that at -40 C).
 .include ../cir/kavs_amp.spice
 .include ibias.inc
 .include drive.inc
@@ -68,6 +75,7 @@ VRCP scp dcp 0.3
 set num_threads=1
 save v(en) v(x1.vbn) v(x1.vbnc) v(x1.vbp) v(x1.vbpc) v(ib1) i(vdd) i(vrn) i(vrp) i(vrcn) i(vrcp)
 + v(xc2.xf.fa) v(xc2.xf.fb) v(xc2.xb.xr) v(xc2.xf.xpa) v(xc2.xf.xpb) v(ib2) v(lg2)
++ v(xc2.xb.zp) v(xc2.xb.yp)
 tran 5n 8u 0 10n
 let vbn = v(x1.vbn)
 let vbnc = v(x1.vbnc)
@@ -90,6 +98,8 @@ let xpa_c = v(xc2.xf.xpa)
 let xpb_c = v(xc2.xf.xpb)
 let ib_c = v(ib2)
 let lg_c = v(lg2)
+let zp_c = v(xc2.xb.zp)
+let yp_c = v(xc2.xb.yp)
 echo "fa_c = $&fa_c" >> bias.txt
 echo "fb_c = $&fb_c" >> bias.txt
 echo "xr_c = $&xr_c" >> bias.txt
@@ -97,6 +107,8 @@ echo "xpa_c = $&xpa_c" >> bias.txt
 echo "xpb_c = $&xpb_c" >> bias.txt
 echo "ib_c = $&ib_c" >> bias.txt
 echo "lg_c = $&lg_c" >> bias.txt
+echo "zp_c = $&zp_c" >> bias.txt
+echo "yp_c = $&yp_c" >> bias.txt
 dc VRN 0 0.6 2m
 let ir_c = -i(VRN)
 write bias.raw ir_c
@@ -118,6 +130,8 @@ let xpa_m40 = v(xc2.xf.xpa)
 let xpb_m40 = v(xc2.xf.xpb)
 let ib_m40 = v(ib2)
 let lg_m40 = v(lg2)
+let zp_m40 = v(xc2.xb.zp)
+let yp_m40 = v(xc2.xb.yp)
 echo "fa_m40 = $&fa_m40" >> bias.txt
 echo "fb_m40 = $&fb_m40" >> bias.txt
 echo "xr_m40 = $&xr_m40" >> bias.txt
@@ -125,6 +139,8 @@ echo "xpa_m40 = $&xpa_m40" >> bias.txt
 echo "xpb_m40 = $&xpb_m40" >> bias.txt
 echo "ib_m40 = $&ib_m40" >> bias.txt
 echo "lg_m40 = $&lg_m40" >> bias.txt
+echo "zp_m40 = $&zp_m40" >> bias.txt
+echo "yp_m40 = $&yp_m40" >> bias.txt
 dc VRN 0 0.6 2m
 let ir_m40 = -i(VRN)
 write bias.raw ir_m40
@@ -140,6 +156,8 @@ let xpa_85 = v(xc2.xf.xpa)
 let xpb_85 = v(xc2.xf.xpb)
 let ib_85 = v(ib2)
 let lg_85 = v(lg2)
+let zp_85 = v(xc2.xb.zp)
+let yp_85 = v(xc2.xb.yp)
 echo "fa_85 = $&fa_85" >> bias.txt
 echo "fb_85 = $&fb_85" >> bias.txt
 echo "xr_85 = $&xr_85" >> bias.txt
@@ -147,6 +165,8 @@ echo "xpa_85 = $&xpa_85" >> bias.txt
 echo "xpb_85 = $&xpb_85" >> bias.txt
 echo "ib_85 = $&ib_85" >> bias.txt
 echo "lg_85 = $&lg_85" >> bias.txt
+echo "zp_85 = $&zp_85" >> bias.txt
+echo "yp_85 = $&yp_85" >> bias.txt
 dc VRN 0 0.6 2m
 let ir_85 = -i(VRN)
 write bias.raw ir_85

@@ -160,7 +160,8 @@ def test_bias(tmp_path):
     e = expected("bias.json")["printed"]
     assert list(got) == ["t_bias_us", "vibias_max_v", "idd_peak_ua", "knee_mv", "vx_mv",
                          "margin_min_mv", "knee_p_mv", "vxp_mv", "margin_p_mv", "ref_match_mv",
-                         "ref_casc_n_mv", "ref_casc_p_mv", "margin_ratio_n", "margin_ratio_p"]
+                         "ref_casc_n_mv", "ref_casc_p_mv", "margin_ratio_n", "margin_ratio_p",
+                         "ref_match_p_mv", "rep_p_mv", "drop_p_mv", "step_p_mv", "step_ratio_p"]
     assert got["t_bias_us"] == pytest.approx(e["t_bias_us"], abs=2e-3)
     assert got["vibias_max_v"] == pytest.approx(e["vibias_max_v"], abs=1e-6)
     assert got["idd_peak_ua"] == pytest.approx(e["idd_peak_ua"], abs=1e-3)
@@ -270,3 +271,42 @@ def test_flag_never_falls(tmp_path):
     (tmp_path / "flag.txt").write_text(txt.replace("t_peak = 4.500000e-05", "t_peak = 8.200000e-05"))
     rc, out, err = run("flag", tmp_path)
     assert rc != 0 and out == "" and "never falls" in err
+
+
+# ---- the bias bench's p side (design review RV5-4) ----
+
+def test_bias_p_side(tmp_path):
+    """The two loads' VSD difference and the p-side margin's parts, which add up to the
+    reference side's margin."""
+    rc, out, err = run("bias", lay(tmp_path, {"bias.ngraw": "bias.raw", "bias.txt": "bias.txt"}))
+    assert rc == 0, err
+    got = figures(out)
+    e = expected("bias.json")["printed"]
+    for k in ("ref_match_p_mv", "drop_p_mv", "step_p_mv"):
+        assert got[k] == pytest.approx(e[k], abs=1e-3), k
+    assert got["rep_p_mv"] == pytest.approx(e["rep_p_mv"], abs=1.0)
+    assert got["step_ratio_p"] == pytest.approx(e["step_ratio_p"], rel=1e-4)
+    # the reference side (xpa) is the lower VSD in this case: the parts add up to margin_p
+    assert got["rep_p_mv"] + got["drop_p_mv"] + got["step_p_mv"] == \
+        pytest.approx(got["margin_p_mv"], abs=1e-6)
+
+
+@pytest.mark.parametrize("node", ["zp_c", "yp_c", "zp_m40", "yp_85"])
+def test_bias_p_missing_node(tmp_path, node):
+    """A p-side node the bench did not write: refused, nothing printed."""
+    lay(tmp_path, {"bias.ngraw": "bias.raw"})
+    text = open(os.path.join(CASES, "bias.txt")).read()
+    (tmp_path / "bias.txt").write_text("\n".join(l for l in text.splitlines()
+                                                 if not l.startswith(node)) + "\n")
+    rc, out, err = run("bias", tmp_path)
+    assert rc != 0 and out == "" and node in err
+
+
+def test_bias_p_step_not_positive(tmp_path):
+    """A step at -40 C that is not positive gives no ratio: refused, nothing printed."""
+    import re
+    lay(tmp_path, {"bias.ngraw": "bias.raw"})
+    text = open(os.path.join(CASES, "bias.txt")).read()
+    (tmp_path / "bias.txt").write_text(re.sub(r"(?m)^zp_m40 = .*$", "zp_m40 = 0.87", text))
+    rc, out, err = run("bias", tmp_path)
+    assert rc != 0 and out == "" and "step" in err
