@@ -145,6 +145,7 @@ section 9 carries the same, with the known limits of use):
 
 - `kavsleepamp:spec:bias_ref_match`: 17.1 mV at ff_1p32V_85C (at most 10; 3.2 to 9.6 mV at the other corners, extracted core, sign-off run of ccaeed8): the two fold cascodes' drains (LG 0.77 V, O1 0.39 V) move their sources 13 mV apart there, so the reference (drain at IBIAS, 0.49 V) cannot sit within 10 mV of both; three attempts in "Design failures", item 22; the flag's 20 to 29 nA into VBN adds 0.15 to 0.38 mV (design review RV4-4)
 - `kavsleepamp:spec:bias_ref_casc_p`: -186 mV at ff_1p32V_85C (at least 0; best +15 mV at ss_1p08V_m40C, -94 mV at tt; sign-off run of ccaeed8): the load's reference-side cascode XMPA has VSG(load) - V_x,p, less than its knee by the gds rule, at four of five corners; three attempts in "Design failures", item 21, analysis in the design review (RV-6)
+- `kavsleepamp:spec:bias_ref_match_p`: 12.6 mV at ff_1p32V_85C (at most 10; 0.59 to 3.1 mV at the other corners; extracted core, `signoff sim signoff/kavsleepamp.toml bias` at each corner at commit addbb15): the load's reference-side cascode XMPA is deepest out of saturation there (row bias_ref_casc_p: -186 mV against its knee, -68 to -94 mV at three other corners), so it needs more VSG for its current and lifts V(xpa): the reference-side load XMLA has 12.6 mV less VSD than XMLB; the same cause as bias_ref_casc_p, three attempts in "Design failures", item 21; not redesigned here (the core is drawn); the design review (RV5-4) puts the buffer offset from it at about 0.04 mV
 - `crossings`: recorded by `make crossings` in doc/crossings.md, on the schematic: margin_p 49.6 mV at ss, 1.08 V, -40 C with fast resistors (the rppd drop, review RV-5); ref_match 31.1 mV at ff, 1.32 V, 85 C with slow resistors; ref_casc_p below zero at nine of ten crossings; every other figure there meets its row
 - `noise`: stretch row, printed and gating nothing: 109 nV/rtHz at 10 kHz at tt_1p20V_27C against 80; at 10 kHz the input pair gives 49.5% of the noise power, the fold sinks 39.8%, the loads 10.5% (schematic run, tt)
 - `kavsleepamp:faults:ref_gate_on_drain`: a listed miss: the slip patches cir/kavs_bias.spice, which is now drawn, and this configuration simulates the drawn core's extracted netlist, so a schematic-only slip there reaches no bench (its run: startup met at every corner); the circuit slip of this configuration is now kick_stop_on_vbn in kavs_pd, which stays schematic; in kavs_core.toml the same patch is caught by LVS

@@ -163,6 +163,37 @@ Between the corners: doc/pvt.md holds the ac and wake benches over a grid of sup
 1.32 V) and temperature (-40, 27, 85 C) at tt, ss and ff (`make pvt`, run on 1d7da91): every
 figure there meets its row.
 
+**The p side's bias (design review RV5-4).**  The loads' wide-swing cascode takes its margin as
+kavs_bias builds it: the reference side's VSD, VDD - V(xpa), is the replica load XMRP's VSD plus the
+rppd drop plus the weak-inversion step (VSG of the step device XMBP at 16 times the density of the
+load cascode XMPA, less VSG of XMPA).  The bias bench prints each part against the load's knee (gds
+within 2x its value at 0.5 V), so that rep_p + drop_p + step_p is the reference side's margin, and
+the new project row bias_ref_match_p: the two loads' VSD difference, |V(xpa) - V(xpb)|, at the
+0.3 V buffer's operating point, at most 10 mV as the n side's bias_ref_match.  Figures from
+`signoff sim signoff/kavsleepamp.toml bias --corner C -j 1 --samples 0` at each corner, at commit
+addbb15, extracted core; the results table above gains the row at the next sign-off run:
+
+| figure | tt, 1.2 V, 27 C | ss, 1.08 V, -40 C | ss, 1.08 V, 85 C | ff, 1.32 V, 85 C | ff, 1.32 V, -40 C |
+|---|---|---|---|---|---|
+| bias_ref_match_p, loads' VSD difference (mV, at most 10) | 1.83 | 0.59 | 1.19 | 12.58 (open in signoff/pending) | 3.10 |
+| step_p, VSG(XMBP) - VSG(XMPA) (mV) | 127.7 | 103.9 | 141.1 | 134.5 | 103.4 |
+| drop_p, the rppd drop (mV) | 217.1 | 219.7 | 219.2 | 202.1 | 197.3 |
+| rep_p, replica load XMRP's VSD less the knee (mV) | -246.4 | -243.0 | -274.0 | -252.5 | -233.9 |
+| reference side's margin, the sum (mV) | 98.4 | 80.7 | 86.3 | 84.1 | 66.9 |
+| step_ratio_p, the step at 85 C over -40 C (same process, supply) | 1.36 | 1.36 | 1.36 | 1.30 | 1.30 |
+
+The drop is larger than the whole margin at every corner: the replica load sits 234 to 274 mV below
+the knee, and the step and the drop together put the load 67 to 98 mV above it.  The step grows 1.30
+to 1.36 times from -40 C to 85 C, short of the 1.54 of a step proportional to absolute temperature
+("The drop the lower device did not need", section "The cost is in the bias"), and the drop moves 197 to
+220 mV over the corners; the margin as a whole grows 1.06 to 1.29 times
+(margin_ratio_p).  The two loads' VSD match within 3.1 mV except at ff, 1.32 V, 85 C, where the
+reference-side cascode XMPA is deepest out of saturation (row bias_ref_casc_p: -186 mV against its
+knee, -68 to -94 mV at tt, ss 85 C and ff -40 C) and the reference side's VSD
+is 12.6 mV the smaller: the reference-side cascode is there to hold both lower devices at one VDS
+("Cascode and wide-swing mirrors", section "Match the reference side, then size by measurement"),
+and it does not at that corner.
+
 ## 5. Wake-up and power-down
 
 The sequencer's timing is set by counts of its 2 MHz clock (N_PRE = 2, N_RDY = 5); the analog
@@ -278,6 +309,7 @@ Every row not met and every open item, as signoff/pending lists them (CI prints 
 
 - `kavsleepamp:spec:bias_ref_match`: 17.1 mV at ff_1p32V_85C (at most 10; 3.2 to 9.6 mV at the other corners, extracted core, sign-off run of ccaeed8): the two fold cascodes' drains (LG 0.77 V, O1 0.39 V) move their sources 13 mV apart there, so the reference (drain at IBIAS, 0.49 V) cannot sit within 10 mV of both; three attempts in "Design failures", item 22; the flag's 20 to 29 nA into VBN adds 0.15 to 0.38 mV (design review RV4-4)
 - `kavsleepamp:spec:bias_ref_casc_p`: -186 mV at ff_1p32V_85C (at least 0; best +15 mV at ss_1p08V_m40C, -94 mV at tt; sign-off run of ccaeed8): the load's reference-side cascode XMPA has VSG(load) - V_x,p, less than its knee by the gds rule, at four of five corners; three attempts in "Design failures", item 21, analysis in the design review (RV-6)
+- `kavsleepamp:spec:bias_ref_match_p`: 12.6 mV at ff_1p32V_85C (at most 10; 0.59 to 3.1 mV at the other corners; extracted core, `signoff sim signoff/kavsleepamp.toml bias` at each corner at commit addbb15): the load's reference-side cascode XMPA is deepest out of saturation there (row bias_ref_casc_p: -186 mV against its knee, -68 to -94 mV at three other corners), so it needs more VSG for its current and lifts V(xpa): the reference-side load XMLA has 12.6 mV less VSD than XMLB; the same cause as bias_ref_casc_p, three attempts in "Design failures", item 21; not redesigned here (the core is drawn); the design review (RV5-4) puts the buffer offset from it at about 0.04 mV
 - `crossings`: recorded by `make crossings` in doc/crossings.md, on the schematic: margin_p 49.6 mV at ss, 1.08 V, -40 C with fast resistors (the rppd drop, review RV-5); ref_match 31.1 mV at ff, 1.32 V, 85 C with slow resistors; ref_casc_p below zero at nine of ten crossings; every other figure there meets its row
 - `noise`: stretch row, printed and gating nothing: 109 nV/rtHz at 10 kHz at tt_1p20V_27C against 80; at 10 kHz the input pair gives 49.5% of the noise power, the fold sinks 39.8%, the loads 10.5% (schematic run, tt)
 - `kavsleepamp:faults:ref_gate_on_drain`: a listed miss: the slip patches cir/kavs_bias.spice, which is now drawn, and this configuration simulates the drawn core's extracted netlist, so a schematic-only slip there reaches no bench (its run: startup met at every corner); the circuit slip of this configuration is now kick_stop_on_vbn in kavs_pd, which stays schematic; in kavs_core.toml the same patch is caught by LVS

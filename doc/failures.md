@@ -125,6 +125,8 @@ the review scripts named in the item.
     Tried: loads at 8 uA/sq (room at ff, 85 C, but the NMOS cascode under LG left saturation at ss,
     85 C: -101 mV); 5 uA/sq (-75 mV at ff, 85 C); the follower lift of the n side (no room at 1.08 V).
     Open: row bias_ref_casc_p in signoff/pending, with the analysis in the design review (RV-6).
+    The same cause sets the two loads' VSD 12.6 mV apart at ff, 1.32 V, 85 C (0.6 to 3.1 mV at
+    the other corners): row bias_ref_match_p (review RV5-4), also pending; no new attempt.
 
 22. **The reference lower device sits 16.7 mV from a fold node at ff, 1.32 V, 85 C** (row
     bias_ref_match, at most 10).  Cause: the two fold cascodes' drains (LG at 0.77 V, O1 at 0.39 V)
