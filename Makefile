@@ -6,7 +6,7 @@
 #   make test     what CI runs: deps, build everything from source, pytest, then
 #                 `signoff run` whole on each configuration in signoff/
 #   make deps     the Python packages of requirements.txt (pip), once per change of that file
-#   make seq      the sequencers for ngspice's d_cosim (build/seq/kavs_seq.vvp, kavs_seq4.vvp)
+#   make seq      the sequencers for ngspice's d_cosim (build/seq/kavs_seq.vvp, kavs_seq4.vvp, kavs_seq8.vvp, kavs_seqm.vvp)
 #   make logic    the sequencer's self-checking benches: Icarus, then d_cosim around the model
 #   make flow     the sequencer through the kit's stock OpenROAD flow (flow/run.sh)
 #   make model    the Verilog-A model compiled by OpenVAF (build/model/kavs_amp.osdi)

@@ -122,11 +122,137 @@ def bench_ac(d):
             ("casc_n_mv", (prm["vds_cb"] - kn) * 1e3), ("casc_p_mv", (prm["vsd_pb"] - kp) * 1e3)]
 
 
+# ---- d_cosim's input timing ----
+# ngspice 45's d_cosim can drop an output change still pending within its delay
+# (1 ns in every deck) when another input that changes an output reaches it 0.1
+# to 0.6 ns later ("Design failures", 39).  A bench that runs the sequencer in
+# d_cosim writes every input event d_cosim saw (eprint of its input nets) and
+# its ngspice log; the bench fails on either of:
+#   - two output-changing inputs (a clock rise, an EN edge, a reset fall, a
+#     BIAS_OK fall while its case's EN and reset are high) at different times
+#     less than DCOSIM_GUARD apart;
+#   - a message of d_cosim or of the Icarus shim about its timing in the log.
+# A log that cannot be read, or that holds no finished transient, fails too.
+DCOSIM_DELAY = 1e-9               # s: d_cosim's delay, as every deck sets it
+DCOSIM_GUARD = 1.5 * DCOSIM_DELAY # two output-changing inputs at least this far apart
+COSIM_TROUBLE = ("time reversal", "impossible delay", "event is in the past",
+                 "output in the past", "behind vtime", "mismatched xspice/co-simulator",
+                 "queue overflow")
+RUN_DONE = "no. of data rows"     # ngspice's line after a finished analysis
+
+
+def read_events(path):
+    """(names, rows, messages) of an eprint table: the input nets' names in lower
+    case, [(time, [state, ...])] with each state as eprint writes it ('0s',
+    '1s', ...), and the lines of its Messages section (XSPICE's event messages)."""
+    try:
+        with open(path, errors="replace") as fh:
+            lines = fh.read().splitlines()
+    except OSError as e:
+        raise PostError("%s: %s" % (path, e.strerror)) from None
+    try:
+        k = next(i for i, l in enumerate(lines) if l.strip() == "Time or Step")
+    except StopIteration:
+        raise PostError("%s: no eprint table" % path) from None
+    names = []
+    for l in lines[k + 1:]:
+        if not l.strip():
+            break
+        names.append(l.strip().lower())
+    rows, messages, part = [], [], "rows"
+    for n, l in enumerate(lines[k + 1 + len(names):], k + 2 + len(names)):
+        f = l.split()
+        if l.strip().startswith("****"):
+            part = l.strip("* \t").lower()
+            continue
+        if not f or part == "statistics":
+            continue
+        if part == "messages":
+            messages.append(l.strip())
+            continue
+        if part != "rows":
+            raise PostError("%s:%d: an unknown section %r" % (path, n, part))
+        try:
+            x = float(f[0])
+        except ValueError:
+            raise PostError("%s:%d: not an event row: %r" % (path, n, l)) from None
+        if len(f) != len(names) + 1 or not math.isfinite(x):
+            raise PostError("%s:%d: not an event row of %d inputs: %r" % (path, n, len(names), l))
+        if rows and x < rows[-1][0]:
+            raise PostError("%s:%d: time goes back" % (path, n))
+        rows.append((x, f[1:]))
+    if not names or len(rows) < 2:
+        raise PostError("%s: %d inputs, %d rows" % (path, len(names), len(rows)))
+    return names, rows, messages
+
+
+def _hot(names, old, new):
+    """True if the change from state list old to new can change a sequencer's output."""
+    val = dict(zip(names, new))
+    for n, a, b in zip(names, old, new):
+        if a == b:
+            continue
+        rise, fall = b.startswith("1"), b.startswith("0")
+        if n == "clk" and rise or n == "rst_n" and fall or n.startswith("d_en"):
+            return True
+        if n.startswith("d_ok") and fall:
+            en = val.get("d_en" + n[4:], "1")
+            if en.startswith("1") and val.get("rst_n", "1").startswith("1"):
+                return True
+    return False
+
+
+def dcosim_scan(events_path, log_path, inputs):
+    """Hazards of a d_cosim run, as messages (none: clean).  events_path: the
+    deck's eprint of d_cosim's input nets, which must be exactly `inputs`
+    (lower case, in order); log_path: ngspice's log of the run.  Raises
+    PostError if either cannot be read or the log holds no finished run."""
+    try:
+        with open(log_path, errors="replace") as fh:
+            log = fh.read()
+    except OSError as e:
+        raise PostError("ngspice's log %s cannot be read: %s" % (log_path, e.strerror)) from None
+    if RUN_DONE not in log.lower():
+        raise PostError("ngspice's log %s holds no finished run" % log_path)
+    out = ["ngspice: %s" % line.strip() for line in log.splitlines()
+           if any(k in line.lower() for k in COSIM_TROUBLE)]
+    names, rows, messages = read_events(events_path)
+    out += ["event message: %s" % m for m in messages]
+    if names != [n.lower() for n in inputs]:
+        raise PostError("%s: inputs %s, the bench's are %s"
+                        % (events_path, " ".join(names), " ".join(inputs)))
+    hot = [t1 for (_, v0), (t1, v1) in zip(rows, rows[1:]) if _hot(names, v0, v1)]
+    for a, b in zip(hot, hot[1:]):
+        if 0 < b - a < DCOSIM_GUARD:
+            out.append("inputs at %.6f and %.6f us, %.3f ns apart: d_cosim may drop an output"
+                       % (a * 1e6, b * 1e6, (b - a) * 1e9))
+    return out
+
+
+def _cosim_clean(d, events, inputs):
+    """Fails the bench (PostError) on any d_cosim hazard of DIR/events and DIR/run.log
+    (the log signoff keeps of the bench's ngspice run)."""
+    found = dcosim_scan(os.path.join(d, events), os.path.join(d, "run.log"), inputs)
+    if found:
+        raise PostError("d_cosim: %s" % "; ".join(found[:3])
+                        + ("; and %d more" % (len(found) - 3) if len(found) > 3 else ""))
+
+
+def _seq_inputs(n):
+    """d_cosim's input nets of a bench with n sequencers, in the decks' order."""
+    return (["clk", "rst_n"] + ["d_en%d" % k for k in range(1, n + 1)]
+            + ["d_ok%d" % k for k in range(1, n + 1)])
+
+
 def bench_wake(d):
-    """DIR/wake.raw: exactly one transient plot, time and for k = 1..4 en{k},
-    out{k}, ready{k}, pre{k}, fa{k}, fb{k}.  DIR/wake.txt: vdd, vin (the ideal
-    source behind INP's impedance) and t_en1 .. t_en4, each case's EN edge; or
-    en and t_en, one edge for all four.
+    """DIR/wake.raw: exactly one transient plot, time and for k = 1..K en{k},
+    out{k}, ready{k}, pre{k}, fa{k}, fb{k}, tail{k} (the first stage's fold
+    nodes and the pair's tail and n-well).  DIR/wake.txt: vdd, vin (the ideal
+    source behind INP's impedance) and t_en1 .. t_enK, each case's EN edge (K
+    the number given, from 1 on); or en and t_en, one edge for four cases.
+    DIR/wake_events.txt: the deck's eprint of d_cosim's inputs (clk, rst_n,
+    d_en1 .. d_enK, d_ok1 .. d_okK); DIR/run.log: ngspice's log.  Any d_cosim
+    hazard in them (dcosim_scan) fails the bench.
 
     Per case, timed from its own t_en, with settled values the time averages
     over the run's last 1 us:
@@ -141,7 +267,8 @@ def bench_wake(d):
     Prints the worst case of each (ready_margin_us the least, the others the
     greatest): t_wake_us, t_ready_us, ready_err_mv, ready_margin_us,
     fold_peak_mv, t_pre_us, wake_case (the case of the worst t_wake) and
-    out_err_mv.
+    out_err_mv; then for each case k its t_wake{k}_us and the state it woke
+    from, fa{k}_v, fb{k}_v and tail{k}_v at its t_en (design review RV5-6).
     """
     path = os.path.join(d, "wake.raw")
     p = _only(_plots(path), path, "transient")
@@ -152,27 +279,34 @@ def bench_wake(d):
         raise PostError("wake.txt: vdd = %g" % vdd)
     if not 0 <= vin <= vdd:
         raise PostError("wake.txt: vin = %g, outside 0 .. vdd" % vin)
-    per_case = ["t_en%d" % k for k in range(1, NCASES + 1)]
-    if all(k in prm for k in per_case):
+    given = sorted(int(k[4:]) for k in prm if re.fullmatch(r"t_en[0-9]+", k))
+    if given:
         # each case woken by its own EN edge (one sequencer a case)
-        t_ens = {k: prm["t_en%d" % k] for k in range(1, NCASES + 1)}
+        if "t_en" in prm or given != list(range(1, len(given) + 1)) or len(given) < 2:
+            raise PostError("wake.txt: give t_en, or t_en1 .. t_enK, K >= 2, with none missing")
+        if "out%d" % (len(given) + 1) in p:
+            raise PostError("wake.txt: gives t_en1 .. t_en%d, wake.raw holds case %d too"
+                            % (len(given), len(given) + 1))
+        t_ens = {k: prm["t_en%d" % k] for k in given}
         for k in t_ens:
             p.get("en%d" % k)     # in the contract; the edge times come from wake.txt
-    elif "t_en" in prm and not any(k in prm for k in per_case):
+    elif "t_en" in prm:
         t_ens = {k: prm["t_en"] for k in range(1, NCASES + 1)}
         p.get("en")           # in the contract; the edge time itself comes from wake.txt
     else:
-        raise PostError("wake.txt: give t_en, or all of %s" % ", ".join(per_case))
+        raise PostError("wake.txt: give t_en, or t_en1 .. t_enK")
+    ncases = len(t_ens)
+    _cosim_clean(d, "wake_events.txt", _seq_inputs(ncases))
     t_end = t[-1]
     w0 = t_end - SETTLE_WINDOW
     if w0 < max(t_ens.values()):
         raise PostError("run ends %.3g s after the last EN edge, shorter than the settling window"
                         % (t_end - max(t_ens.values())))
     rows = {k: {} for k in ("t_wake", "t_ready", "ready_err", "ready_margin",
-                            "fold_peak", "t_pre", "out_err")}
-    for k in range(1, NCASES + 1):
+                            "fold_peak", "t_pre", "out_err", "fa", "fb", "tail")}
+    for k in range(1, ncases + 1):
         out, ready, pre = p.get("out%d" % k), p.get("ready%d" % k), p.get("pre%d" % k)
-        fa, fb = p.get("fa%d" % k), p.get("fb%d" % k)
+        fa, fb, tail = p.get("fa%d" % k), p.get("fb%d" % k), p.get("tail%d" % k)
         t_en = t_ens[k]
         try:
             settled = time_mean(t, out, w0, t_end)
@@ -182,22 +316,28 @@ def bench_wake(d):
             t_pre = cross_time(t, pre, vdd / 2, rising=False, t_from=t_en) - t_en
             fold = max(max_after(t, fa, t_en + t_pre) - time_mean(t, fa, w0, t_end),
                        max_after(t, fb, t_en + t_pre) - time_mean(t, fb, w0, t_end))
+            asleep = [value_at(t, v, t_en) for v in (fa, fb, tail)]
         except MeasureError as e:
             raise PostError("case %d: %s" % (k, e)) from None
         for name, v in (("t_wake", t_wake), ("t_ready", t_ready),
                         ("ready_err", ready_err), ("ready_margin", t_ready - t_wake),
                         ("fold_peak", fold), ("t_pre", t_pre),
-                        ("out_err", abs(settled - vin))):
+                        ("out_err", abs(settled - vin)),
+                        ("fa", asleep[0]), ("fb", asleep[1]), ("tail", asleep[2])):
             rows[name][k] = v
     wake_case, t_wake = worst(rows["t_wake"], "max")
-    return [("t_wake_us", t_wake * 1e6),
-            ("t_ready_us", worst(rows["t_ready"], "max")[1] * 1e6),
-            ("ready_err_mv", worst(rows["ready_err"], "max")[1] * 1e3),
-            ("ready_margin_us", worst(rows["ready_margin"], "min")[1] * 1e6),
-            ("fold_peak_mv", worst(rows["fold_peak"], "max")[1] * 1e3),
-            ("t_pre_us", worst(rows["t_pre"], "max")[1] * 1e6),
-            ("wake_case", wake_case),
-            ("out_err_mv", worst(rows["out_err"], "max")[1] * 1e3)]
+    out = [("t_wake_us", t_wake * 1e6),
+           ("t_ready_us", worst(rows["t_ready"], "max")[1] * 1e6),
+           ("ready_err_mv", worst(rows["ready_err"], "max")[1] * 1e3),
+           ("ready_margin_us", worst(rows["ready_margin"], "min")[1] * 1e6),
+           ("fold_peak_mv", worst(rows["fold_peak"], "max")[1] * 1e3),
+           ("t_pre_us", worst(rows["t_pre"], "max")[1] * 1e6),
+           ("wake_case", wake_case),
+           ("out_err_mv", worst(rows["out_err"], "max")[1] * 1e3)]
+    for k in range(1, ncases + 1):
+        out += [("t_wake%d_us" % k, rows["t_wake"][k] * 1e6), ("fa%d_v" % k, rows["fa"][k]),
+                ("fb%d_v" % k, rows["fb"][k]), ("tail%d_v" % k, rows["tail"][k])]
+    return out
 
 
 def _replica(plots, name, path):
@@ -355,8 +495,9 @@ def time_in_band(t, v, lo, hi):
 def bench_flag(d):
     """DIR/flag.raw: exactly one transient plot, time, en, ok_a, ok_b, ok_c
     (the three macros' BIAS_OK), okp_c (C's comparator node), ib_a (A's bias
-    input current, A), idd_flag (the replicas of B's flag branches from VDD, A)
-    and idd_c (C's supply current, A).  DIR/flag.txt: vdd, t_en, t_ramp0,
+    input current, A), idd_flag (B's power-down block kavs_pd from its own
+    supply pin, A: the flag, the kick's pull-up and the parking switches'
+    leakage) and idd_c (C's supply current, A).  DIR/flag.txt: vdd, t_en, t_ramp0,
     t_peak, t_ramp1 (A's reference ramp: start, peak, end), t_settle (B settled).
 
     Logic level: vdd/2.  Prints
@@ -368,7 +509,8 @@ def bench_flag(d):
       t_flag_us     B's BIAS_OK rise after t_en
       mid_ns        the time A's and B's BIAS_OK spend between 10% and 90% of vdd
                     after t_en, both added
-      idd_na        the flag's awake current on B, mean over t_settle .. +5 us
+      idd_na        B's kavs_pd supply current awake (the flag with the kick
+                    and parking leakage), mean over t_settle .. +5 us
       absent_pct    C's highest BIAS_OK after t_en, in % of vdd
       absent_okp_v  C's highest OKP after t_en
       absent_us     how long C was held awake without its bias input
@@ -445,6 +587,9 @@ def bench_seqcases(d):
     rise), t_ib (case b's bias input arrives), t_int, t_ret (case b's bias
     input off and back), t_off_c, t_on_c (case c's EN low and back), t_off_d
     (case d's EN fall).  Case a is k = 1, b 2, c 3, d 4.
+    DIR/seqcases_events.txt: the deck's eprint of d_cosim's inputs (clk, rst_n,
+    d_en1 .. d_en4, d_ok1 .. d_ok4); DIR/run.log: ngspice's log.  Any d_cosim
+    hazard in them (dcosim_scan) fails the bench.
 
     Logic level vdd/2; settled OUT: its mean over the run's last 1 us; a READY
     "rise" is a rising crossing.  Prints
@@ -476,6 +621,7 @@ def bench_seqcases(d):
         for n in ("out", "en", "pre", "ready", "bias_ok"):
             w["%s%d" % (n, k)] = p.get("%s%d" % (n, k))
     idd_a, idd_d = p.get("idd_a"), p.get("idd_d")
+    _cosim_clean(d, "seqcases_events.txt", _seq_inputs(NCASES))
     t_end = t[-1]
     if t_end - SETTLE_WINDOW < prm["t_ret"] or t_end - IDD_WINDOW < prm["t_off_d"]:
         raise PostError("the run ends at %.4g s, too soon after the cases' last events" % t_end)

@@ -4,10 +4,12 @@
 # Included by the top Makefile, run from the project root.
 #
 #   make seq    compile for ngspice's d_cosim: rtl/kavs_seq.sv alone
-#               (build/seq/kavs_seq.vvp, tb/seq_cosim.spice), the wake
-#               bench's wrapper tb/kavs_seq4.sv, four kavs_seq behind one input
-#               and one output vector (build/seq/kavs_seq4.vvp, tb/wake.spice),
-#               and the model bench's tb/kavs_seqm.sv, thirteen of them
+#               (build/seq/kavs_seq.vvp, tb/seq_cosim.spice), the sequencer
+#               cases bench's wrapper tb/kavs_seq4.sv, four kavs_seq behind one
+#               input and one output vector (build/seq/kavs_seq4.vvp,
+#               tb/seqcases.spice), the wake bench's tb/kavs_seq8.sv, eight of
+#               them (build/seq/kavs_seq8.vvp, tb/wake.spice), and the model
+#               bench's tb/kavs_seqm.sv, thirteen of them
 #               (build/seq/kavs_seqm.vvp, tb/seq_model.spice)
 #   make logic  the sequencer's two self-checking benches: the Icarus bench
 #               tb/kavs_seq_tb.sv, then the model bench tb/seq_model.py (kavs_seq
@@ -16,7 +18,7 @@
 #               here, from the RTL as it stands, into build/seq/kavs_seqm.vvp)
 #
 # SEQ_N_PRE and SEQ_N_RDY: clock-cycle counts.  Left empty, the RTL defaults
-# apply (N_PRE = 2, N_RDY = 5 in rtl/kavs_seq.sv); set, they are passed to
+# apply (N_PRE = 2, N_RDY = 3 in rtl/kavs_seq.sv); set, they are passed to
 # iverilog with -P, e.g.  make seq logic SEQ_N_PRE=4 SEQ_N_RDY=8
 
 IVERILOG  ?= iverilog
@@ -30,6 +32,8 @@ SEQ_TB  := tb/kavs_seq_tb.sv
 SEQ_VVP := $(SEQ_DIR)/kavs_seq.vvp
 SEQ4_SV  := tb/kavs_seq4.sv
 SEQ4_VVP := $(SEQ_DIR)/kavs_seq4.vvp
+SEQ8_SV  := tb/kavs_seq8.sv
+SEQ8_VVP := $(SEQ_DIR)/kavs_seq8.vvp
 SEQ_TB_VVP := $(SEQ_DIR)/tb.vvp
 
 # The model bench's sequencers: tb/kavs_seqm.sv, one kavs_seq a case of
@@ -47,7 +51,7 @@ seq_params = $(if $(strip $(SEQ_N_PRE)),-P $(1).N_PRE=$(strip $(SEQ_N_PRE))) \
 
 .PHONY: seq logic
 
-seq: $(SEQ_VVP) $(SEQ4_VVP) $(SEQM_VVP)
+seq: $(SEQ_VVP) $(SEQ4_VVP) $(SEQ8_VVP) $(SEQM_VVP)
 
 # Rebuilt every time: the parameters may change without any file changing.
 $(SEQ_VVP): $(SEQ_RTL) FORCE_SEQ
@@ -58,6 +62,10 @@ $(SEQ_VVP): $(SEQ_RTL) FORCE_SEQ
 $(SEQ4_VVP): $(SEQ4_SV) $(SEQ_RTL) FORCE_SEQ
 	@mkdir -p $(SEQ_DIR)
 	$(IVERILOG) -g2012 -Wall -s kavs_seq4 $(call seq_params,kavs_seq4) -o $@ $(SEQ4_SV) $(SEQ_RTL)
+
+$(SEQ8_VVP): $(SEQ8_SV) $(SEQ_RTL) FORCE_SEQ
+	@mkdir -p $(SEQ_DIR)
+	$(IVERILOG) -g2012 -Wall -s kavs_seq8 $(call seq_params,kavs_seq8) -o $@ $(SEQ8_SV) $(SEQ_RTL)
 
 $(SEQM_VVP): $(SEQM_SV) $(SEQ_RTL) FORCE_SEQ
 	@mkdir -p $(SEQ_DIR)

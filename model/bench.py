@@ -431,7 +431,7 @@ def main():
     # asleep: the last 100 us before the second wake
     i_sleep_m = time_mean(d.scale, -d.get("i(vdd)"), decks.DUTY_TPER + decks.DUTY_TEN - 100e-6,
                           decks.DUTY_TPER + decks.DUTY_TEN - 1e-6)
-    # each wake in the duty run must settle by READY (EN + 5 us)
+    # each wake in the duty run must settle by READY at its latest (EN + DUTY_TREADY)
     duty_err = max(abs(np.interp(k * decks.DUTY_TPER + decks.DUTY_TEN + decks.DUTY_TREADY,
                                  d.scale, d.get("v(out)")) - wf_m["final"])
                    for k in range(decks.DUTY_N))

@@ -18,6 +18,9 @@ is the servo's tanh, within 0.5 V of the common mode: a linear servo let
 an operating point put hundreds of volts on INN (transistors, ss, 85 C).
 """
 
+import os
+import re
+
 CL = 5e-12          # F: the specification's load on OUT
 VCM = 0.3           # V: the specification's input common mode
 
@@ -35,13 +38,32 @@ WAKE_T0, WAKE_TPRE, WAKE_TON, WAKE_TSTOP = 1e-6, 2e-6, 12e-6, 15e-6
 STEP_T1, STEP_T2, STEP_TSTOP = 1e-6, 6e-6, 11e-6
 
 # ---- duty: one wake a period of 1 ms (1 kHz), DUTY_N periods.  Awake window
-# a period: EN to READY, taken at its bound of 5 us (the specification's
-# wake-up limit; rtl/kavs_seq.sv counts N_PRE = 2 and N_RDY = 5 cycles of the
-# 2 MHz clock once EN is synchronised and BIAS_OK is up, about 4 to 5 us),
-# plus 1 us for the SAR array to sample OUT (two cycles of the 2 MHz clock):
-# 6 us.  PRE falls 2 us after EN, as in the wake deck.  The 1 uA bias input
-# is on while EN is high and counts in the average ----
-DUTY_TPER, DUTY_TREADY, DUTY_TSAMPLE, DUTY_TEN, DUTY_N = 1e-3, 5e-6, 1e-6, 10e-6, 3
+# a period: EN to READY at its latest for the sequencer's counts, read from
+# rtl/kavs_seq.sv below (design review RV5-3): BIAS_OK's latest rise after EN,
+# T_OK_MAX (the flag bench's worst, 1.08 us, rounded up), then N_PRE + 2 +
+# N_RDY edges of the 2 MHz clock, the first of them at most a period after
+# that rise; 1.1 + 7 x 0.5 = 4.6 us with N_PRE = 2, N_RDY = 3.  Plus 1 us for
+# the SAR array to sample OUT (two cycles of the 2 MHz clock).  PRE falls 2 us
+# after EN, as in the wake deck.  The 1 uA bias input is on while EN is high
+# and counts in the average ----
+SEQ_RTL = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                       "rtl", "kavs_seq.sv")
+TCLK, T_OK_MAX = 500e-9, 1.1e-6
+
+
+def seq_counts(path=SEQ_RTL):
+    """(N_PRE, N_RDY): the sequencer's default counts, as its RTL declares them."""
+    with open(path) as fh:
+        text = fh.read()
+    found = dict(re.findall(r"parameter\s+integer\s+(N_PRE|N_RDY)\s*=\s*(\d+)", text))
+    if set(found) != {"N_PRE", "N_RDY"}:
+        raise ValueError("%s: no default N_PRE and N_RDY" % path)
+    return int(found["N_PRE"]), int(found["N_RDY"])
+
+
+N_PRE, N_RDY = seq_counts()
+DUTY_TPER, DUTY_TSAMPLE, DUTY_TEN, DUTY_N = 1e-3, 1e-6, 10e-6, 3
+DUTY_TREADY = T_OK_MAX + (N_PRE + 2 + N_RDY) * TCLK
 DUTY_TW = DUTY_TREADY + DUTY_TSAMPLE
 
 

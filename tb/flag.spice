@@ -7,9 +7,13 @@
 * flop's input.  Node voltages only, so that it also runs on the extracted core.
 *   A  (XFA) the bias input's reference ramped 0 -> 1.2 uA -> 0 over 480 us (5 nA/us:
 *      the bias follows within 1%): the IBIAS at which BIAS_OK rises and falls
-*   B  (XFB) a normal start at 1 uA: BIAS_OK's edges and its rise after EN; the
-*      flag's awake current from replicas of its three supply branches (pull-up
-*      XFU, reference XFR1..4, loss detector XFZU) at B's settled node voltages
+*   B  a normal start at 1 uA: BIAS_OK's edges and its rise after EN; the
+*      flag's awake current, read through the macro's own devices: B is built
+*      at deck level (as kavs_amp) with its power-down block kavs_pd (XPDB) on
+*      a supply of its own, VDDP, so idd_flag is everything kavs_pd draws from
+*      VDD awake: the flag's pull-up XFU, reference XFR1..4, loss detector XFZU
+*      and inverters, and with them the kick's pull-up XKP and the parking
+*      switches' leakage (design review RV5-5)
 *   C  (XFC) bias input absent (ibias_fix ion = 0), awake from t_en to the end: the
 *      highest BIAS_OK and OKP, and the macro's supply current
 * The post script (kavs.post flag) prints ib_up_ua, ib_dn_ua, hyst_ratio,
@@ -45,25 +49,17 @@ XFA  vdd 0 iba inpa oa oa en pre oka kavs_amp
 CA   oa 0 5p
 CFA  oka 0 2f   ; a flop's input
 
-* --- B: a normal start at 1 uA ---
+* --- B: a normal start at 1 uA, built as kavs_amp (cir/kavs_amp.spice) with
+* kavs_pd on VDDP ---
 XIB  vdd ibb ibias_fix
 XSB  cm inpb 0 kavs_src
-XFB  vdd 0 ibb inpb ob ob en pre okb kavs_amp
+XCB  vdd  0 ibb inpb ob o1b vbpb vbpcb vbnb vbncb vpreb lgb kavs_core
+XCSB vdd  0 o1b ob vbpb pre en kavs_cs
+VDDP vddp 0 {vdd}
+XPDB vddp 0 en pre ibb vbpb vbpcb vbnb vbncb lgb o1b vpreb okb kavs_pd
+XWB  0 o1b vbpb vbpcb vbnb vbncb lgb vpreb ibb inpb ob kavs_wires
 CB   ob 0 5p
 CFB  okb 0 2f   ; a flop's input
-* replicas of B's flag branches from VDD, on VDDR: pull-up at VBP into OKP,
-* reference chain (gate at ENB = 0, awake) into okr, loss detector at VBP into okz
-VDDR vddr 0 {vdd}
-ERBP rbp 0 xfb.vbp 0 1
-EROK rok 0 xfb.xp.okp 0 1
-EROR ror 0 xfb.xp.okr 0 1
-EROZ roz 0 xfb.xp.okz 0 1
-XRZU roz rbp vddr vddr sg13_lv_pmos w=0.3u l=8u
-XRFU rok rbp vddr vddr sg13_lv_pmos w=1u l=2u
-XRR1 vddr 0 rr1 vddr sg13_lv_pmos w=0.15u l=60u
-XRR2 rr1  0 rr2 vddr sg13_lv_pmos w=0.15u l=60u
-XRR3 rr2  0 rr3 vddr sg13_lv_pmos w=0.15u l=60u
-XRR4 rr3  0 ror vddr sg13_lv_pmos w=0.15u l=60u
 
 * --- C: bias input absent, on a supply of its own ---
 VDDC vddc 0 {vdd}
@@ -75,7 +71,7 @@ CFC  okc 0 2f   ; a flop's input
 
 .control
 set num_threads=1
-save v(en) v(oka) v(okb) v(okc) v(xfc.xp.okp) i(viba) i(vddr) i(vddc)
+save v(en) v(oka) v(okb) v(okc) v(xfc.xp.okp) i(viba) i(vddp) i(vddc)
 tran 5n $&tstop 0 50n
 let en = v(en)
 let ok_a = v(oka)
@@ -83,7 +79,7 @@ let ok_b = v(okb)
 let ok_c = v(okc)
 let okp_c = v(xfc.xp.okp)
 let ib_a = i(viba)
-let idd_flag = -i(vddr)
+let idd_flag = -i(vddp)
 let idd_c = -i(vddc)
 write flag.raw en ok_a ok_b ok_c okp_c ib_a idd_flag idd_c
 echo "vdd = $&vdd" > flag.txt

@@ -1,8 +1,8 @@
 //------------------------------------------------------------------------------
 // kavs_seq4.sv  -  four kavs_seq behind one input, one output vector
 //------------------------------------------------------------------------------
-// The wake bench's sequencers: ivlng runs one Verilog simulation a process, so
-// the four cases share one d_cosim instance.  Only wires between these ports
+// The sequencer cases bench's sequencers (tb/seqcases.spice): ivlng runs one
+// Verilog simulation a process, so the four cases share one d_cosim instance.  Only wires between these ports
 // and the sequencers; clock and reset shared.
 //
 // d_cosim takes a vector's bits from its most significant bit down, in the

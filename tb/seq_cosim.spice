@@ -11,7 +11,7 @@
 .param vdd=1.2      $ analog supply: 1.08 / 1.2 / 1.32 V at the corners
 .param tclk=500n    $ 2 MHz bench clock
 .param n_pre=2      $ the counts the vvp was built with (SEQ_N_PRE, SEQ_N_RDY):
-.param n_rdy=5      $ the checks and the EN timing below follow them
+.param n_rdy=3      $ the checks and the EN timing below follow them
 * EN pulse 1: up at 2.01 us, 10 ns after a clock edge; down one cycle after
 * READY's latest time.  Pulse 2: up 2.5 cycles later (clock low phase), down
 * 1.5 cycles later, before PRE can fall.  Both falls are 10 ns after an edge.

@@ -27,8 +27,10 @@ A failure is counted, per case, for each:
     settled OUT is not the awake buffer's: OUT is then not checked)
 and, for a whole run, each message of d_cosim or the Icarus shim about its
 timing, and each pair of inputs that can change an output (a clock rise, an
-EN edge, a BIAS_OK fall) within GUARD of each other but not at one time:
-ngspice 45's d_cosim can drop the first one's output (doc/failures.md).
+EN edge, a reset fall, a BIAS_OK fall while its EN is high) within 1.5 ns of
+each other but not at one time: ngspice 45's d_cosim can drop the first one's
+output (doc/failures.md).  The check is kavs.post's dcosim_scan, which the
+wake and sequencer cases benches' post scripts run too.
 Prints a table a set, then model_cosim_failures = N, and the worst OUT error
 at READY and smallest margin when they measured.  Exit status 1 only when
 the bench cannot start (a build missing); failures are figures.
@@ -50,7 +52,7 @@ ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 
 from kavs.measure import MeasureError, time_mean, value_at  # noqa: E402
-from kavs.post import PostError, crossings, read_params  # noqa: E402
+from kavs.post import PostError, crossings, dcosim_scan, read_params  # noqa: E402
 from kavs.raw import RawError, read_raw  # noqa: E402
 from model.bench import BenchError, model_card  # noqa: E402
 
@@ -63,13 +65,6 @@ BAND = 1e-3          # V: the specification's 1 mV
 SETTLE = 1e-6        # s: settled OUT is its mean over the run's last 1 us ...
 DRIFT = 0.1e-3       # V: ... over which it may move at most a tenth of the band
 GRACE = 20e-9        # s: bridges and d_cosim take 2 to 4 ns; the model's BIAS_OK ps
-DCOSIM = 1e-9        # s: d_cosim's delay in the deck; two output-changing inputs
-GUARD = 1.5 * DCOSIM # at least this far apart, with a half to spare
-# d_cosim and the Icarus shim report these on stderr when the co-simulation's
-# timing went wrong; any one voids the run
-COSIM_TROUBLE = ("time reversal", "impossible delay", "event is in the past",
-                 "output in the past", "behind vtime", "mismatched xspice/co-simulator",
-                 "queue overflow")
 ES_BEFORE = 20e-9    # s: case 12's BIAS_OK aimed this far before a clock edge ...
 ES_WINDOW = (5e-9, 60e-9)   # ... and must land within this before it
 
@@ -345,45 +340,13 @@ def check_case(case, p, prm):
 
 
 def cosim_checks(folder):
-    """Messages about the co-simulation's timing: d_cosim's and the shim's own,
-    and pairs of output-changing inputs too close (seq_model_events.txt, the
-    deck's eprint of every d_cosim input)."""
-    out = []
-    with open(os.path.join(folder, "ngspice.log"), errors="replace") as fh:
-        for line in fh:
-            if any(k in line.lower() for k in COSIM_TROUBLE):
-                out.append("ngspice: %s" % line.strip())
-    with open(os.path.join(folder, "seq_model_events.txt")) as fh:
-        lines = fh.read().splitlines()
-    try:
-        k = next(i for i, l in enumerate(lines) if l.strip() == "Time or Step")
-    except StopIteration:
-        raise CaseError("seq_model_events.txt: no table") from None
-    names = []
-    for l in lines[k + 1:]:
-        if not l.strip():
-            break
-        names.append(l.strip().lower())
-    rows = []
-    for l in lines[k + 1 + len(names):]:
-        f = l.split()
-        if len(f) == len(names) + 1 and f[0][:1].isdigit():
-            rows.append((float(f[0]), f[1:]))
-    if len(names) != 2 + 2 * len(CASES) or len(rows) < 2:
-        raise CaseError("seq_model_events.txt: %d inputs, %d rows" % (len(names), len(rows)))
-    # inputs that can change an output at once: a clock rise, an EN edge, a BIAS_OK fall
-    hot = []
-    for (t0, v0), (t1, v1) in zip(rows, rows[1:]):
-        for n, a, b in zip(names, v0, v1):
-            if a != b and (n.startswith("d_en") or (n == "clk" and b.startswith("1"))
-                           or (n.startswith("d_ok") and b.startswith("0"))):
-                hot.append(t1)
-                break
-    for a, b in zip(hot, hot[1:]):
-        if 0 < b - a < GUARD:
-            out.append("inputs at %.6f and %.6f us, %.3f ns apart: d_cosim may drop an output"
-                       % (a * 1e6, b * 1e6, (b - a) * 1e9))
-    return out
+    """Messages about the co-simulation's timing (kavs.post.dcosim_scan): d_cosim's
+    and the shim's own in ngspice.log, and pairs of output-changing inputs too
+    close in seq_model_events.txt (the deck's eprint of every d_cosim input)."""
+    inputs = (["clk", "rst_n"] + ["d_en%d" % c[0] for c in CASES]
+              + ["d_ok%d" % c[0] for c in CASES])
+    return dcosim_scan(os.path.join(folder, "seq_model_events.txt"),
+                       os.path.join(folder, "ngspice.log"), inputs)
 
 
 def column(figs, i, scale, fmt):

@@ -16,7 +16,9 @@
 *   d  EN falls at t_off_d, 2 us after EN, while PRE is still high at every
 *      corner (it falls at the earliest 2.5 us after EN); own supply: READY never
 *      rises, PRE falls with EN, the macro returns to its sleep current
-* Writes seqcases.raw and seqcases.txt; kavs.post seqcases prints the figures.
+* Writes seqcases.raw, seqcases.txt and seqcases_events.txt (every input event
+* of d_cosim); kavs.post seqcases checks the events and ngspice's log for
+* d_cosim hazards and prints the figures.
 * Needs build/seq/kavs_seq4.vvp (make seq), opened by a path relative to $ROOT.
 .include ../cir/kavs_amp.spice
 .include ibias.inc
@@ -47,7 +49,9 @@ VEN3 en3 0 PWL(0 0 {t_en} 0 {t_en+1n} {vdd} {t_off_c} {vdd} {t_off_c+1n} 0 {t_on
 VEN4 en4 0 PWL(0 0 {t_en} 0 {t_en+1n} {vdd} {t_off_d} {vdd} {t_off_d+1n} 0)
 
 * --- four kavs_seq in one Icarus simulation; din is {clk, rst_n, en1..en4,
-* bias_ok1..bias_ok4}.  One threshold at mid-supply (no unknown band) ---
+* bias_ok1..bias_ok4}.  One threshold at mid-supply (no unknown band).
+* d_cosim's delay 1 ns: two inputs that change an output must come at least
+* 1.5 ns apart (kavs.post checks seqcases_events.txt) ---
 AADC [clk_a rst_a en1 en2 en3 en4 ok1 ok2 ok3 ok4]
 +    [clk rst_n d_en1 d_en2 d_en3 d_en4 d_ok1 d_ok2 d_ok3 d_ok4] adcb
 .model adcb adc_bridge in_low='0.5*vdd' in_high='0.5*vdd' rise_delay=1n fall_delay=1n
@@ -140,6 +144,8 @@ let bias_ok4 = v(ok4)
 let idd_a = -i(vdda)
 let idd_d = -i(vddd)
 write seqcases.raw out1 out2 out3 out4 en1 en2 en3 en4 pre1 pre2 pre3 pre4 ready1 ready2 ready3 ready4 bias_ok1 bias_ok2 bias_ok3 bias_ok4 idd_a idd_d
+* every input event that d_cosim saw, for the post script's hazard check
+eprint clk rst_n d_en1 d_en2 d_en3 d_en4 d_ok1 d_ok2 d_ok3 d_ok4 > seqcases_events.txt
 echo "vdd = $&vdd" > seqcases.txt
 echo "vin = $&vin" >> seqcases.txt
 echo "t_en = $&t_en" >> seqcases.txt

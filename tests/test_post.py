@@ -37,6 +37,18 @@ def lay(tmp_path, files):
     return tmp_path
 
 
+# d_cosim's input events and ngspice's log of a clean run, as each bench writes them
+WAKE_COSIM = {"events4.txt": "wake_events.txt", "run_ok.log": "run.log"}
+SEQ_COSIM = {"events4.txt": "seqcases_events.txt", "run_ok.log": "run.log"}
+WAKE_WORST = ["t_wake_us", "t_ready_us", "ready_err_mv", "ready_margin_us",
+              "fold_peak_mv", "t_pre_us", "wake_case", "out_err_mv"]
+
+
+def per_case(n):
+    """The wake bench's per-case figures of n cases, in the order it prints them."""
+    return [x % k for k in range(1, n + 1) for x in ("t_wake%d_us", "fa%d_v", "fb%d_v", "tail%d_v")]
+
+
 def expected(name):
     with open(os.path.join(CASES, name)) as fh:
         return json.load(fh)
@@ -75,12 +87,11 @@ def test_ac_no_file(tmp_path):
 
 
 def test_wake(tmp_path):
-    rc, out, err = run("wake", lay(tmp_path, {"wake.ngraw": "wake.raw", "wake.txt": "wake.txt"}))
+    rc, out, err = run("wake", lay(tmp_path, {"wake.ngraw": "wake.raw", "wake.txt": "wake.txt", **WAKE_COSIM}))
     assert rc == 0, err
     got = figures(out)
     e = expected("wake.json")["printed"]
-    assert list(got) == ["t_wake_us", "t_ready_us", "ready_err_mv", "ready_margin_us",
-                         "fold_peak_mv", "t_pre_us", "wake_case", "out_err_mv"]
+    assert list(got) == WAKE_WORST + per_case(4)
     assert got["wake_case"] == e["wake_case"]
     for k in ("t_wake_us", "t_ready_us", "ready_margin_us", "t_pre_us"):
         assert got[k] == pytest.approx(e[k], abs=2e-3), k          # 2 ns
@@ -92,7 +103,7 @@ def test_wake(tmp_path):
 def test_wake_episodes(tmp_path):
     """Each case timed from its own EN edge (the bench's one sequencer a case)."""
     rc, out, err = run("wake", lay(tmp_path, {"wake_episodes.ngraw": "wake.raw",
-                                              "wake_episodes.txt": "wake.txt"}))
+                                              "wake_episodes.txt": "wake.txt", **WAKE_COSIM}))
     assert rc == 0, err
     got = figures(out)
     e = expected("wake_episodes.json")["printed"]
@@ -108,7 +119,7 @@ def test_wake_out_err(tmp_path):
     """Design review FC-7: a buffer that settles cleanly 50 mV below its 0.3 V input passes
     every figure taken against its own settled value; out_err_mv prints that 50 mV."""
     rc, out, err = run("wake", lay(tmp_path, {"wake_off_input.ngraw": "wake.raw",
-                                              "wake_off_input.txt": "wake.txt"}))
+                                              "wake_off_input.txt": "wake.txt", **WAKE_COSIM}))
     assert rc == 0, err
     got = figures(out)
     e = expected("wake_off_input.json")["printed"]
@@ -119,7 +130,7 @@ def test_wake_out_err(tmp_path):
 
 def test_wake_out_err_against_vin(tmp_path):
     """The error is taken against wake.txt's vin, not a built-in 0.3 V."""
-    lay(tmp_path, {"wake_episodes.ngraw": "wake.raw"})
+    lay(tmp_path, {"wake_episodes.ngraw": "wake.raw", **WAKE_COSIM})
     txt = open(os.path.join(CASES, "wake_episodes.txt")).read()
     (tmp_path / "wake.txt").write_text(txt.replace("vin = 0.3", "vin = 0.31"))
     rc, out, err = run("wake", tmp_path)
@@ -131,7 +142,7 @@ def test_wake_out_err_against_vin(tmp_path):
 
 def test_wake_needs_vin(tmp_path):
     """No input voltage: refused, since out_err_mv would have nothing to compare with."""
-    lay(tmp_path, {"wake_episodes.ngraw": "wake.raw"})
+    lay(tmp_path, {"wake_episodes.ngraw": "wake.raw", **WAKE_COSIM})
     txt = open(os.path.join(CASES, "wake_episodes.txt")).read()
     (tmp_path / "wake.txt").write_text(txt.replace("vin = 0.3\n", ""))
     rc, out, err = run("wake", tmp_path)
@@ -140,17 +151,77 @@ def test_wake_needs_vin(tmp_path):
 
 def test_wake_episodes_partial_edges(tmp_path):
     """Only some cases' EN edges given: refused, not guessed."""
-    lay(tmp_path, {"wake_episodes.ngraw": "wake.raw"})
+    lay(tmp_path, {"wake_episodes.ngraw": "wake.raw", **WAKE_COSIM})
     (tmp_path / "wake.txt").write_text("vdd = 1.2\nvin = 0.3\nt_en1 = 5e-7\nt_en2 = 5e-7\n")
     rc, out, err = run("wake", tmp_path)
     assert rc != 0 and out == "" and "t_en" in err
 
 
 def test_wake_needs_params(tmp_path):
-    lay(tmp_path, {"wake.ngraw": "wake.raw"})
+    lay(tmp_path, {"wake.ngraw": "wake.raw", **WAKE_COSIM})
     (tmp_path / "wake.txt").write_text("t_en = 5e-7\nvdd 1.2\n")
     rc, out, err = run("wake", tmp_path)
     assert rc != 0 and out == "" and "vdd 1.2" in err
+
+
+def test_wake_states(tmp_path):
+    """Design review RV5-6: eight cases, each asleep in its own state; each case's wake time
+    and its fa, fb and tail at its EN edge printed, the worst of all eight in t_wake_us."""
+    rc, out, err = run("wake", lay(tmp_path, {"wake_states.ngraw": "wake.raw",
+                                              "wake_states.txt": "wake.txt",
+                                              "events8.txt": "wake_events.txt",
+                                              "run_ok.log": "run.log"}))
+    assert rc == 0, err
+    got = figures(out)
+    e = expected("wake_states.json")["printed"]
+    assert list(got) == WAKE_WORST + per_case(8)
+    assert got["wake_case"] == e["wake_case"]
+    for k in range(1, 9):
+        assert got["t_wake%d_us" % k] == pytest.approx(e["t_wake%d_us" % k], abs=2e-3), k
+        for n in ("fa", "fb", "tail"):
+            assert got["%s%d_v" % (n, k)] == pytest.approx(e["%s%d_v" % (n, k)], rel=1e-5), (n, k)
+    assert got["t_wake_us"] == max(got["t_wake%d_us" % k] for k in range(1, 9))
+    for k in ("t_ready_us", "ready_margin_us", "t_pre_us"):
+        assert got[k] == pytest.approx(e[k], abs=2e-3), k
+
+
+def test_wake_case_missing(tmp_path):
+    """wake.txt naming a case that wake.raw does not hold: refused."""
+    lay(tmp_path, {"wake_states.ngraw": "wake.raw", "events8.txt": "wake_events.txt",
+                   "run_ok.log": "run.log"})
+    txt = open(os.path.join(CASES, "wake_states.txt")).read()
+    (tmp_path / "wake.txt").write_text(txt + "t_en9 = 5e-7\n")
+    rc, out, err = run("wake", tmp_path)
+    assert rc != 0 and out == "" and "en9" in err
+
+
+@pytest.mark.parametrize("files,message", [
+    ({"events4_close.txt": "wake_events.txt", "run_ok.log": "run.log"}, "0.400 ns apart"),
+    ({"events4_okfall_enhigh.txt": "wake_events.txt", "run_ok.log": "run.log"}, "0.500 ns apart"),
+    ({"events4.txt": "wake_events.txt", "run_trouble.log": "run.log"}, "time reversal"),
+    ({"events4.txt": "wake_events.txt", "run_unfinished.log": "run.log"}, "no finished run"),
+    ({"events4.txt": "wake_events.txt"}, "cannot be read"),
+    ({"run_ok.log": "run.log"}, "wake_events.txt"),
+    ({"events8.txt": "wake_events.txt", "run_ok.log": "run.log"}, "the bench's are"),
+])
+def test_wake_cosim_refuses(tmp_path, files, message):
+    """d_cosim hazards (two output-changing inputs within 1.5 ns, a timing message in the
+    log) fail the wake bench, as do a log or an event table that cannot be read or that is
+    not the bench's."""
+    lay(tmp_path, {"wake_episodes.ngraw": "wake.raw", "wake_episodes.txt": "wake.txt", **files})
+    rc, out, err = run("wake", tmp_path)
+    assert rc != 0 and out == "", err
+    assert message in err, err
+
+
+def test_wake_cosim_okfall_enlow(tmp_path):
+    """A BIAS_OK fall 0.5 ns after its own EN's fall changes no output (EN low has cleared
+    the sequencer): no hazard."""
+    rc, out, err = run("wake", lay(tmp_path, {"wake_episodes.ngraw": "wake.raw",
+                                              "wake_episodes.txt": "wake.txt",
+                                              "events4_okfall_enlow.txt": "wake_events.txt",
+                                              "run_ok.log": "run.log"}))
+    assert rc == 0, err
 
 
 def test_bias(tmp_path):
@@ -212,7 +283,7 @@ SEQCASES = ["a_ready_rises", "a_bias_ok_pct", "a_idd_na", "b_ready_rises", "b_re
 def test_seqcases(tmp_path):
     """The four cases around BIAS_OK (tb/seqcases.spice), on a synthetic run with known edges."""
     rc, out, err = run("seqcases", lay(tmp_path, {"seqcases.ngraw": "seqcases.raw",
-                                                  "seqcases.txt": "seqcases.txt"}))
+                                                  "seqcases.txt": "seqcases.txt", **SEQ_COSIM}))
     assert rc == 0, err
     got = figures(out)
     e = expected("seqcases.json")["printed"]
@@ -232,7 +303,7 @@ def test_seqcases(tmp_path):
 def test_seqcases_ready_stays_up(tmp_path):
     """READY that does not fall after the bias input goes: refused, not printed as a figure
     (here the interruption is moved after READY's only fall)."""
-    lay(tmp_path, {"seqcases.ngraw": "seqcases.raw"})
+    lay(tmp_path, {"seqcases.ngraw": "seqcases.raw", **SEQ_COSIM})
     txt = open(os.path.join(CASES, "seqcases.txt")).read()
     (tmp_path / "seqcases.txt").write_text(txt.replace("t_int = 9.000000e-06", "t_int = 9.500000e-06"))
     rc, out, err = run("seqcases", tmp_path)
@@ -240,11 +311,23 @@ def test_seqcases_ready_stays_up(tmp_path):
 
 
 def test_seqcases_needs_times(tmp_path):
-    lay(tmp_path, {"seqcases.ngraw": "seqcases.raw"})
+    lay(tmp_path, {"seqcases.ngraw": "seqcases.raw", **SEQ_COSIM})
     txt = open(os.path.join(CASES, "seqcases.txt")).read()
     (tmp_path / "seqcases.txt").write_text(txt.replace("t_off_d = 2.500000e-06\n", ""))
     rc, out, err = run("seqcases", tmp_path)
     assert rc != 0 and out == "" and "t_off_d" in err
+
+
+@pytest.mark.parametrize("files,message", [
+    ({"events4_close.txt": "seqcases_events.txt", "run_ok.log": "run.log"}, "0.400 ns apart"),
+    ({"events4.txt": "seqcases_events.txt", "run_trouble.log": "run.log"}, "time reversal"),
+    ({"events4.txt": "seqcases_events.txt"}, "cannot be read"),
+])
+def test_seqcases_cosim_refuses(tmp_path, files, message):
+    """The sequencer cases bench fails on a d_cosim hazard or a log it cannot read."""
+    lay(tmp_path, {"seqcases.ngraw": "seqcases.raw", "seqcases.txt": "seqcases.txt", **files})
+    rc, out, err = run("seqcases", tmp_path)
+    assert rc != 0 and out == "" and message in err, err
 
 
 FLAG = ["ib_up_ua", "ib_dn_ua", "hyst_ratio", "ramp_edges", "start_edges", "t_flag_us",
