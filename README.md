@@ -43,7 +43,7 @@ transistors in long records (duty cycling) and in the sequencer's own bench.  Th
 | kavs_cs | cir/kavs_cs.spice | NMOS common-source driver (8u/8u), 8 uA PMOS load on VBP, Cc 4.5 pF (cap_cmim) in series with Rz 36 kohm (rppd) |
 | kavs_pd | cir/kavs_pd.spice | EN=0 parking switches, the self-stopping start kick, the PRE switch from O1 to VPRE, the bias-present flag BIAS_OK (a PMOS copy of VBP against a fraction of an NMOS copy of VBN, a bias-free floor with hysteresis, a loss detector) |
 | kavs_core, kavs_amp | cir/kavs_core.spice, cir/kavs_amp.spice | the core (bias + first stage, drawn: layout/kavs_core.tcl) and the whole macro |
-| kavs_seq | rtl/kavs_seq.sv | PRE with EN at once, falling N_PRE = 2 cycles after the 2-flop-synchronised EN and BIAS_OK; READY N_RDY = 5 cycles later; EN low clears all, BIAS_OK low clears the count and READY (the wake restarts when it returns); through the stock OpenROAD flow by flow/run.sh |
+| kavs_seq | rtl/kavs_seq.sv | PRE with EN at once, falling N_PRE = 2 cycles after the 2-flop-synchronised EN and BIAS_OK; READY N_RDY = 3 cycles later; EN low clears all, BIAS_OK low clears the count and READY (the wake restarts when it returns); through the stock OpenROAD flow by flow/run.sh |
 | kavs_amp model | model/kavs_amp.va | Verilog-A for OpenVAF: gain, two poles and a zero, slew, swing, offset, supply current, a continuous wake-up state; fitted per corner by model/fit.py in the sign-off bench `model` (model/bench.py) |
 
 ![The drawn core](doc/kavs_core_layout.png)
@@ -148,8 +148,6 @@ section 9 carries the same, with the known limits of use):
 - `crossings`: recorded by `make crossings` in doc/crossings.md, on the schematic: margin_p 49.6 mV at ss, 1.08 V, -40 C with fast resistors (the rppd drop, review RV-5); ref_match 31.1 mV at ff, 1.32 V, 85 C with slow resistors; ref_casc_p below zero at nine of ten crossings; every other figure there meets its row
 - `noise`: stretch row, printed and gating nothing: 109 nV/rtHz at 10 kHz at tt_1p20V_27C against 80; at 10 kHz the input pair gives 49.5% of the noise power, the fold sinks 39.8%, the loads 10.5% (schematic run, tt)
 - `kavsleepamp:faults:ref_gate_on_drain`: a listed miss: the slip patches cir/kavs_bias.spice, which is now drawn, and this configuration simulates the drawn core's extracted netlist, so a schematic-only slip there reaches no bench (its run: startup met at every corner); the circuit slip of this configuration is now kick_stop_on_vbn in kavs_pd, which stays schematic; in kavs_core.toml the same patch is caught by LVS
-- `dcosim_scan`: found by the logic bench's work: ngspice 45's d_cosim can drop an output change pending within its 1 ns delay when another output-changing input arrives 0.1 to 0.6 ns later ("Design failures", 39); tb/seq_model.py checks the input times and ngspice's log for it, tb/wake.spice and tb/seqcases.spice do not yet: their sign-off logs of ccaeed8 hold no d_cosim or shim message (read), but a dropped change leaves none, and their input times are not checked
-- `flag_idd_replica`: found at the last review: tb/flag.spice takes the flag's awake current (row flag_idd) from replicas of its supply branches whose sizes are copied from cir/kavs_pd.spice (XFU, XFZU, XFR1..4); a resize in kavs_pd would not reach them, and nothing checks that the two agree
 
 ## Sign-off
 
@@ -186,7 +184,8 @@ wake benches over supply and temperature, doc/pvt.md), `make crossings`, `make r
 - `layout/kavs_core.tcl` the core's layout (Magic Tcl); `layout/extblock.py` the rppd's EXTBlock;
   `layout/magic_drc.tcl`, `layout/rules.py` the project's own layout checks; `mk/layout.mk`, `mk/checks.mk`
 - `tb/` the benches (plain ngspice decks), the bias fixture `tb/ibias.inc`, the logic drive and signal
-  source `tb/drive.inc`, the sequencer's benches and the four-sequencer wrapper of the wake bench
+  source `tb/drive.inc`, the sequencer's benches, the eight-sequencer wrapper of the wake bench
+  (`tb/kavs_seq8.sv`) and the four-sequencer wrapper of the sequencer cases bench (`tb/kavs_seq4.sv`)
 - `rtl/kavs_seq.sv`, `mk/seq.mk` the sequencer and its build; `tb/kavs_seq_tb.sv` its Icarus bench,
   `tb/seq_model.spice` with `tb/seq_model.py` its bench around the model in d_cosim,
   `tb/kavs_seq_reset_tb.sv` the reset test that also runs on the routed netlist

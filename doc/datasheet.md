@@ -59,7 +59,7 @@ The analog macro kavs_amp (cir/kavs_amp.spice):
 | BIAS_OK | out | high when the bias loop runs (a PMOS copy of VBP outruns a fraction of an NMOS copy of VBN); low asleep and with IBIAS absent or the generator stalled; to kavs_seq's bias_ok |
 
 The sequencer kavs_seq (rtl/kavs_seq.sv, synthesisable SystemVerilog; parameters N_PRE = 2,
-N_RDY = 5):
+N_RDY = 3):
 
 | port | dir | description |
 |---|---|---|
@@ -165,9 +165,11 @@ figure there meets its row.
 
 ## 5. Wake-up and power-down
 
-The sequencer's timing is set by counts of its 2 MHz clock (N_PRE = 2, N_RDY = 5); the analog
+The sequencer's timing is set by counts of its 2 MHz clock (N_PRE = 2, N_RDY = 3); the analog
 times below are the extracted-core figures of the wake, flag, bias and seqcases benches in the
-sign-off run that section 4 names (commit b04ff46), over the five corners.
+sign-off run that section 4 names (commit b04ff46), over the five corners, except PRE, OUT and
+READY, which come from the wake bench's `signoff sim` runs of N_RDY = 3 at each of the five
+corners (extracted core, kavs_cs and kavs_pd as schematics; design review RV5-3).
 
 | step | what happens | time from EN's rise |
 |---|---|---|
@@ -176,7 +178,14 @@ sign-off run that section 4 names (commit b04ff46), over the five corners.
 | bias up | every bias line within 1% of its final value (row startup; project row bias_start) | 0.99 to 1.47 us |
 | PRE falls | on the 4th clock edge after BIAS_OK's rise (5th when it lands in the first flop's capture window): 1.5 to 2.0 us after it | 2.51 to 3.01 us |
 | OUT within 1 mV | OUT slews at about 0.6 to 0.8 V/us and settles (row wake, at most 5 us) | 2.57 to 3.52 us |
-| READY rises | N_RDY = 5 cycles after PRE falls; never before OUT is within 1 mV (rows ready_err, ready_margin) | 5.01 to 5.51 us |
+| READY rises | N_RDY = 3 cycles after PRE falls; never before OUT is within 1 mV (rows ready_err, ready_margin: 0.84 to 1.45 us after it) | 4.01 to 4.51 us (row t_ready, at most 5 us) |
+
+The wake bench wakes each corner's macro from every state sleep can leave the first stage's
+unparked nodes in (design review RV5-6): fa, fb (the fold nodes) and tail (the pair's tail and
+n-well) after a long sleep (fa and fb within a few mV of VSS, tail 5 to 56 mV with OUT low and
+0.21 to 0.36 V with OUT high), 1 us after awake work (up to 0.35 V on fa and 0.65 V on fb and
+tail), and all three at either rail.  The wake time moves by at most 23 ns between these states;
+the row takes the worst.
 
 Power-down: EN low clears PRE and READY at once and parks every bias and cascode gate at its off
 rail; OUT goes high-impedance and the macro draws its sleep current (row supply_off, at fast, 1.32 V,
@@ -207,20 +216,23 @@ reference; the pin sits near 0.5 V awake and is shunted to VSS asleep, so the so
 compliance to VSS.  The 1 uA counts in the supply current.
 
 **Duty cycling.**  Between conversions hold EN low.  Per conversion the macro is awake from EN's
-rise to the end of sampling: EN to READY, at most 5 us (the sequencer's READY comes 5.01 to 5.51 us after
-EN), plus the SAR array's sampling window, taken here as 1 us (two cycles of the 2 MHz clock): 6 us
+rise to the end of sampling: EN to READY, at most 5 us (the sequencer's READY comes 4.01 to 4.51 us after
+EN; the duty run takes its latest for the counts, 1.1 us for BIAS_OK and 7 clock periods: 4.6 us),
+plus the SAR array's sampling window, taken here as 1 us (two cycles of the 2 MHz clock): 5.6 us
 awake per period.  At 1 kHz the average supply current, bias input included, simulated on the
 Verilog-A model fitted at each corner over three periods (row model_avg, at most 0.249 uA: the
 specification's 25 uA for 6 us and 100 nA for the rest of the millisecond):
 
 | corner | tt, 1.2 V, 27 C | ss, 1.08 V, -40 C | ss, 1.08 V, 85 C | ff, 1.32 V, 85 C | ff, 1.32 V, -40 C |
 |---|---|---|---|---|---|
-| average at 1 kHz (uA), model | 0.120 | 0.107 | 0.119 | 0.190 | 0.126 |
+| average at 1 kHz (uA), model | 0.111 | 0.098 | 0.110 | 0.181 | 0.118 |
 | awake from VDD without the bias input (uA), transistors, model bench | 20.29 | 19.53 | 19.81 | 20.72 | 20.78 |
 | asleep (nA), transistors, model bench | 5.0 | 0.6 | 5.8 | 71.3 | 10.0 |
 
-(Model bench of the sign-off run of b04ff46.  The average counts the 1 uA bias input while EN is
-high; the awake figure above does not, and the row supply_on, 21.29 uA at typical, does.)
+(The average: the model bench's `signoff sim` runs with N_RDY = 3 at each corner, on d0ce381; the
+awake and asleep rows: the model bench of the sign-off run of b04ff46.  The average counts the 1 uA
+bias input while EN is high; the awake figure above does not, and the row supply_on, 21.29 uA at
+typical, does.)
 
 **Sequencer.**  kavs_seq is synthesisable SystemVerilog; flow/run.sh takes it through the kit's
 stock OpenROAD flow (rows flow_route, flow_setup, flow_hold; 35 cells on a
@@ -281,8 +293,6 @@ Every row not met and every open item, as signoff/pending lists them (CI prints 
 - `crossings`: recorded by `make crossings` in doc/crossings.md, on the schematic: margin_p 49.6 mV at ss, 1.08 V, -40 C with fast resistors (the rppd drop, review RV-5); ref_match 31.1 mV at ff, 1.32 V, 85 C with slow resistors; ref_casc_p below zero at nine of ten crossings; every other figure there meets its row
 - `noise`: stretch row, printed and gating nothing: 109 nV/rtHz at 10 kHz at tt_1p20V_27C against 80; at 10 kHz the input pair gives 49.5% of the noise power, the fold sinks 39.8%, the loads 10.5% (schematic run, tt)
 - `kavsleepamp:faults:ref_gate_on_drain`: a listed miss: the slip patches cir/kavs_bias.spice, which is now drawn, and this configuration simulates the drawn core's extracted netlist, so a schematic-only slip there reaches no bench (its run: startup met at every corner); the circuit slip of this configuration is now kick_stop_on_vbn in kavs_pd, which stays schematic; in kavs_core.toml the same patch is caught by LVS
-- `dcosim_scan`: found by the logic bench's work: ngspice 45's d_cosim can drop an output change pending within its 1 ns delay when another output-changing input arrives 0.1 to 0.6 ns later ("Design failures", 39); tb/seq_model.py checks the input times and ngspice's log for it, tb/wake.spice and tb/seqcases.spice do not yet: their sign-off logs of ccaeed8 hold no d_cosim or shim message (read), but a dropped change leaves none, and their input times are not checked
-- `flag_idd_replica`: found at the last review: tb/flag.spice takes the flag's awake current (row flag_idd) from replicas of its supply branches whose sizes are copied from cir/kavs_pd.spice (XFU, XFZU, XFR1..4); a resize in kavs_pd would not reach them, and nothing checks that the two agree
 
 Also, plainly:
 - Only the core is drawn.  kavs_cs and kavs_pd run as schematics with estimated wire loads; their
@@ -309,7 +319,7 @@ each plot's caption names its run.
 |---|---|
 | open-loop gain and phase, five corners | ![](bode_open_loop.png) |
 | loop gain of the 0.3 V unity-gain buffer | ![](bode_buffer.png) |
-| the four wake-up cases (OUT from 0 V and VDD, EN after and before a clock edge), tt and ss -40 C | ![](wake_cases.png) |
+| four wake-up cases (OUT from 0 V and VDD, EN after and before a clock edge, from a long sleep), tt and ss -40 C (plotted on N_RDY = 5: READY now rises 1 us earlier) | ![](wake_cases.png) |
 | input offset, 50 fixed-seed mismatch samples | ![](offset_hist.png) |
 | input-referred noise | ![](noise.png) |
 | bias start from EN | ![](bias_start.png) |

@@ -243,3 +243,33 @@ the review scripts named in the item.
     run; the co-simulation cannot go back.  Fix: gear and reltol 1e-4, as the model bench's
     decks; the bench counts any such message of d_cosim or the shim in ngspice's log as a
     failure.
+
+41. **READY came 5.01 to 5.51 us after EN, past the specification's 5 us** (design review RV5-3).
+    Cause: N_RDY = 5 waited 2.5 us after PRE's fall although OUT is within 1 mV 0.5 to 1.0 us
+    after it.  Fix: N_RDY = 3, from the wake bench's settling (the count's comment in
+    rtl/kavs_seq.sv gives the figures and the margin); project row t_ready (wake.t_ready_us at
+    most 5 us) beside ready_margin; the model's duty cycle takes EN to READY at its new latest.
+
+42. **The flag's awake current was read on copied replicas** (design review RV5-5: tb/flag.spice
+    held copies of XFU, XFZU and XFR1..4 at the macro's node voltages, so a resize in kavs_pd
+    reached no figure).  Fix: the flag bench builds macro B at deck level with kavs_pd on a
+    supply of its own; row flag_idd reads everything kavs_pd draws from VDD awake (the flag with
+    the kick's pull-up and the parking leakage: 181.1 nA at tt against the replicas' 156.2 nA).
+
+43. **The wake and sequencer cases benches did not check d_cosim's input timing** (item 39: a
+    change pending within d_cosim's 1 ns delay can be lost, and leaves no message).  Fix: both
+    decks write every d_cosim input event (eprint); their post scripts fail the bench on two
+    output-changing inputs within 1.5 ns, on a d_cosim or shim timing message in ngspice's log,
+    or on a log or table they cannot read (kavs.post dcosim_scan, which tb/seq_model.py now
+    uses too).  A BIAS_OK fall counts only while its case's EN and reset are high: after EN's
+    fall it changes no output.  First run: eprint's table ends in a Messages and a Statistics
+    section, which the first reader took for rows; it now reads them as sections, and any
+    message fails the bench.
+
+44. **fa, fb and tail had never been seen asleep** (design review RV5-6: no parking device).
+    Measured (supply and wake benches, five corners): after a long sleep fa and fb sit within a
+    few mV of VSS and tail at 5 to 56 mV (OUT low) or 0.21 to 0.36 V (OUT high, INN with it);
+    1 us after awake work fa keeps up to 0.35 V and fb and tail up to 0.65 V (less at fast,
+    85 C, where leakage pulls them down within the microsecond).  The wake bench now wakes from
+    each of these and from all three at either rail; the wake time moves by at most 23 ns
+    between them, as PRE holds O1 until they have settled.  No parking device added.
