@@ -1,18 +1,52 @@
 *------------------------------------------------------------------------------
-* kavs_cs.spice  -  common-source second stage, Miller Cc with nulling Rz
+* kavs_cs.spice  -  class-AB common-source second stage, Miller Cc with nulling Rz
 *------------------------------------------------------------------------------
-.subckt kavs_cs VDD VSS O1 OUT VBP PRE EN
+* The PMOS load's gate PG is quasi-floating: XCAB couples O1's swings onto it,
+* so that the load pulls up as hard as the driver lets go (the sampling array's
+* kick, design review RV5-1, AR-1); at DC XRB holds it at pd, the gate of a
+* replica of two load fingers at 1 uA, so the stage's quiescent current is
+* 8 x 1 uA.  From EN until AB (the sequencer's READY), and always while PRE is
+* high, the transmission gate XTP/XTN ties PG to pd: the wake settles in
+* class A, and a user who ties AB high still gets PG reset at every PRE
+* (review RVAB2-5).  Asleep XSEN parks PG at VDD, the load off.
+.subckt kavs_cs VDD VSS O1 OUT VBN VBNC EN PRE AB
 
 * driver and load, 8 uA
 XMD  OUT  O1   VSS  VSS  sg13_lv_nmos  w=8u  l=8u  ng=8    ; 8 uA/sq: O1 = its VGS clears the NMOS cascode at ff, 85 C; long for gain at OUT = 0.3 V (FC-2)
-XML2 OUT  VBP  VDD  VDD  sg13_lv_pmos  w=32u l=2u  ng=32   ; 32 PMOS units = 8 uA
+XML2 OUT  PG   VDD  VDD  sg13_lv_pmos  w=16u l=1u  ng=16   ; 16 fingers at 0.5 uA: gate 16 um2, a quarter of 32u/2u, so XCAB moves PG 0.65 of O1 (kick overshoot 9 against 11%)
 
-* compensation: Rz = (1 + CL/Cc)/gm2 puts the zero on p2 (DR-10)
-XRZ  O1   nz   VSS       rppd          w=1u  l=140u        ; about 36 kohm: a little above (1 + CL/Cc)/gm2 for the driver's gate load
-XCC  nz   OUT  cap_cmim  w=54.8u l=54.8u                   ; about 4.5 pF at 1.5 fF/um2
+* PG's coupling and DC path
+XCAB O1   PG   cap_cmim  w=24.5u l=24.5u                   ; about 0.9 pF, Cc/5 (AR-1): above PG's corner PG follows O1 by CAB/(CAB + Cgg)
+XRB  PG   pd   VSS       rhigh         w=0.5u l=680u       ; about 2 Mohm (1.4 to 2.9 over corners and temperature): PG's DC; the loop multiplies CAB, tau 4 to 10 us: long against a kick; a kick's charge through it returns slowly, so not lower (RVAB2-1); not higher: what it carries during a kick damps the overshoot
+
+* the replica that sets PG's DC level: two load fingers at 1 uA, on while awake
+XRD  pd   pd   VDD  VDD  sg13_lv_pmos  w=2u  l=1u  ng=2    ; 2 of the load's 16 fingers: the load carries 8x its current
+XRE  pd   EN   xe   VSS  sg13_lv_nmos  w=0.5u l=2u         ; off asleep: with pd at VDD the sink stack leaked 10 nA at ff, 85 C (RVAB2-7); long: under 30 mV at 1 uA
+XRC  xe   VBNC xs   VSS  sg13_lv_nmos  w=2u  l=1u          ; cascode: the sink at the fold sinks' VDS, not at pd's (uncascoded it gave 20% more)
+XRS  xs   VBN  VSS  VSS  sg13_lv_nmos  w=4u  l=2u  ng=2    ; two NMOS units = 1 uA
+
+* TIE = PRE or not AB; TIEB its complement.  Long, narrow: little leakage asleep
+XPIP PREB PRE  VDD  VDD  sg13_lv_pmos  w=0.3u l=0.5u
+XPIN PREB PRE  VSS  VSS  sg13_lv_nmos  w=0.3u l=2u
+XNP1 TIE  AB   VDD  VDD  sg13_lv_pmos  w=0.3u l=0.5u       ; NAND(AB, PREB)
+XNP2 TIE  PREB VDD  VDD  sg13_lv_pmos  w=0.3u l=0.5u
+XNN1 TIE  AB   nn   VSS  sg13_lv_nmos  w=0.3u l=1u
+XNN2 nn   PREB VSS  VSS  sg13_lv_nmos  w=0.3u l=1u
+XTIP TIEB TIE  VDD  VDD  sg13_lv_pmos  w=0.3u l=2u 
+XTIN TIEB TIE  VSS  VSS  sg13_lv_nmos  w=0.3u l=1u
+XTP  PG   TIEB pd   VDD  sg13_lv_pmos  w=1u  l=0.13u       ; the tie: both halves, as PG sits 0.58 to 0.98 V (the NMOS alone has 0.34 V of drive at ff)
+XTN  PG   TIE  pd   VSS  sg13_lv_nmos  w=1u  l=0.13u       ; small: its charge at the release is 0.1 to 0.4 mV at OUT (RVAB2 wake runs)
+
+* sleep: the load off
+XSEN PG   EN   VDD  VDD  sg13_lv_pmos  w=0.5u l=0.5u
+
+* compensation: Rz near (1 + CL/Cc)/gm2_eff, gm2_eff the driver's and the coupled load's (RVAB-1)
+XRZ  O1   nz   VSS       rppd          w=1u  l=55u         ; about 14 kohm: 36 kohm with class AB left 32 deg at ss, -40 C (RVAB-1)
+XCC  nz   OUT  cap_cmim  w=51.6u l=51.6u                   ; about 4.0 pF at 1.5 fF/um2: the kick's time against its overshoot (doc/failures.md, items 45 to 47)
 
 * wire loads: estimates, each for the metal2 length it assumes (about 0.1 fF/um)
 CWNZ nz   VSS  5f    ; estimate, 50 um
 CWO  OUT  VSS  10f   ; estimate, 100 um: driver, load and Cc to the pin
+CWPG PG   VSS  5f    ; estimate, 50 um: load, XCAB, XRB, the tie and XSEN
 
 .ends kavs_cs

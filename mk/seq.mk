@@ -18,7 +18,7 @@
 #               here, from the RTL as it stands, into build/seq/kavs_seqm.vvp)
 #
 # SEQ_N_PRE and SEQ_N_RDY: clock-cycle counts.  Left empty, the RTL defaults
-# apply (N_PRE = 2, N_RDY = 3 in rtl/kavs_seq.sv); set, they are passed to
+# apply (N_PRE = 2, N_RDY = 4 in rtl/kavs_seq.sv); set, they are passed to
 # iverilog with -P, e.g.  make seq logic SEQ_N_PRE=4 SEQ_N_RDY=8
 
 IVERILOG  ?= iverilog

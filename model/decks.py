@@ -42,7 +42,7 @@ STEP_T1, STEP_T2, STEP_TSTOP = 1e-6, 6e-6, 11e-6
 # rtl/kavs_seq.sv below (design review RV5-3): BIAS_OK's latest rise after EN,
 # T_OK_MAX (the flag bench's worst, 1.08 us, rounded up), then N_PRE + 2 +
 # N_RDY edges of the 2 MHz clock, the first of them at most a period after
-# that rise; 1.1 + 7 x 0.5 = 4.6 us with N_PRE = 2, N_RDY = 3.  Plus 1 us for
+# that rise; 1.1 + 8 x 0.5 = 5.1 us with N_PRE = 2, N_RDY = 4.  Plus 1 us for
 # the SAR array to sample OUT (two cycles of the 2 MHz clock).  PRE falls 2 us
 # after EN, as in the wake deck.  The 1 uA bias input is on while EN is high
 # and counts in the average ----

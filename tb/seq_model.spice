@@ -45,8 +45,8 @@
 * Case 8's bias 6 us after EN (the wake long over), off for 1 us from 16 us.
 * Case 9's EN drop lands after BIAS_OK has risen at every fitted corner (0.57
 * to 1.1 us after EN).  Over the fitted sets PRE falls 2.5 to 3.0 us after EN
-* (at 3.0 or 3.5 us) and READY, N_RDY = 3 cycles later, 4.0 to 4.5 us after it
-* (at 4.5 or 5.0 us): case 10's EN falls 2 us after its rise, with PRE high,
+* (at 3.0 or 3.5 us) and READY, N_RDY = 4 cycles later, 4.5 to 5.0 us after it
+* (at 5.0 or 5.5 us): case 10's EN falls 2 us after its rise, with PRE high,
 * case 11's 3.5 us after, between the two.  tstop: 11 us after case 8's
 * return, so the last 1 us gives every case's settled OUT.
 .param tclk=500n t_ea=0.51u t_eb=0.49u t_em=0.75u
