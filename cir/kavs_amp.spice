@@ -4,10 +4,10 @@
 .include kavs_core.spice
 .include kavs_cs.spice
 .include kavs_pd.spice
-.subckt kavs_amp VDD VSS IBIAS INP INN OUT EN PRE BIAS_OK
+.subckt kavs_amp VDD VSS IBIAS INP INN OUT EN PRE AB BIAS_OK
 
 XC  VDD VSS IBIAS INP INN O1 VBP VBPC VBN VBNC VPRE LG kavs_core
-XS  VDD VSS O1 OUT VBP PRE EN kavs_cs
+XS  VDD VSS O1 OUT VBN VBNC EN AB kavs_cs
 XP  VDD VSS EN PRE IBIAS VBP VBPC VBN VBNC LG O1 VPRE BIAS_OK kavs_pd
 XW  VSS O1 VBP VBPC VBN VBNC LG VPRE IBIAS INP INN kavs_wires
 

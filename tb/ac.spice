@@ -17,7 +17,7 @@ EMID mid 0 vdd 0 0.5
 * DUT 1: INP = 0.3 V + AC; INN = 0.3 V + the servo integrator
 VINP inp1 cm DC 0 AC 1
 XI1 vdd ib1 ibias_fix
-X1  vdd 0 ib1 inp1 inn1 out1 vdd 0 ok1 kavs_amp
+X1  vdd 0 ib1 inp1 inn1 out1 vdd 0 vdd ok1 kavs_amp
 CF1 ok1 0 2f   ; a flop's input
 CL1 out1 0 5p
 GINT 0 s out1 mid 1e-9
@@ -29,7 +29,7 @@ ESRV inn1 cm s 0 1
 XI2 vdd ib2 ibias_fix
 * DUT 2: the macro built at deck level (as kavs_amp), so that the core's inner nets can be probed
 XC2  vdd 0 ib2 cm inn2 o1_2 vbp2 vbpc2 vbn2 vbnc2 vpre2 lg2 kavs_core
-XCS2 vdd 0 o1_2 out2 vbp2 0 vdd kavs_cs
+XCS2 vdd 0 o1_2 out2 vbn2 vbnc2 vdd vdd kavs_cs
 XPD2 vdd 0 vdd 0 ib2 vbp2 vbpc2 vbn2 vbnc2 lg2 o1_2 vpre2 ok2 kavs_pd
 CF2  ok2 0 2f   ; a flop's input
 XW2  0 o1_2 vbp2 vbpc2 vbn2 vbnc2 lg2 vpre2 ib2 cm inn2 kavs_wires

@@ -40,7 +40,7 @@ XDE vdrv 0 en_l en kavs_drv
 XDP vdrv 0 pre_l pre kavs_drv
 XS1 cm inp1 0 kavs_src
 XI1 vdd ib1 ibias_fix
-X1  vdd 0 ib1 inp1 o1 o1 en pre ok1 kavs_amp
+X1  vdd 0 ib1 inp1 o1 o1 en pre en ok1 kavs_amp
 CF1 ok1 0 2f   ; a flop's input
 C1  o1 0 5p
 
@@ -49,7 +49,7 @@ XS2 cm inp2 0 kavs_src
 XI2 vdd ib2 ibias_fix
 * DUT 2: the macro built at deck level (as kavs_amp), so that the core's inner nets can be probed
 XC2  vdd 0 ib2 inp2 o2 o1_2 vbp2 vbpc2 vbn2 vbnc2 vpre2 lg2 kavs_core
-XCS2 vdd 0 o1_2 o2 vbp2 0 vdrv kavs_cs
+XCS2 vdd 0 o1_2 o2 vbn2 vbnc2 vdrv vdrv kavs_cs
 XPD2 vdd 0 vdrv 0 ib2 vbp2 vbpc2 vbn2 vbnc2 lg2 o1_2 vpre2 ok2 kavs_pd
 CF2  ok2 0 2f   ; a flop's input
 XW2  0 o1_2 vbp2 vbpc2 vbn2 vbnc2 lg2 vpre2 ib2 inp2 o2 kavs_wires

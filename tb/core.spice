@@ -19,7 +19,7 @@ XS  cm inp 0 kavs_src
 XI  vdd ib ibias_fix
 * the core under test: the macro built at deck level (as kavs_amp), so that the core's inner nets can be probed
 XC  vdd 0 ib inp out o1_ vbp vbpc vbn vbnc vpre lg kavs_core
-XCS vdd 0 o1_ out vbp 0 vdd kavs_cs
+XCS vdd 0 o1_ out vbn vbnc vdd vdd kavs_cs
 XPD vdd 0 vdd 0 ib vbp vbpc vbn vbnc lg o1_ vpre ok kavs_pd
 CF  ok 0 2f   ; a flop's input
 XW  0 o1_ vbp vbpc vbn vbnc lg vpre ib inp out kavs_wires

@@ -45,7 +45,7 @@ VCTL ctl 0 PWL(0 0 {tr0} 0 {trp} 1.2 {tr1} 0)
 XIA  vdd iba_s ctl ibias_ctl
 VIBA iba_s iba 0
 XSA  cm inpa 0 kavs_src
-XFA  vdd 0 iba inpa oa oa en pre oka kavs_amp
+XFA  vdd 0 iba inpa oa oa en pre en oka kavs_amp
 CA   oa 0 5p
 CFA  oka 0 2f   ; a flop's input
 
@@ -54,7 +54,7 @@ CFA  oka 0 2f   ; a flop's input
 XIB  vdd ibb ibias_fix
 XSB  cm inpb 0 kavs_src
 XCB  vdd  0 ibb inpb ob o1b vbpb vbpcb vbnb vbncb vpreb lgb kavs_core
-XCSB vdd  0 o1b ob vbpb pre en kavs_cs
+XCSB vdd  0 o1b ob vbnb vbncb en en kavs_cs
 VDDP vddp 0 {vdd}
 XPDB vddp 0 en pre ibb vbpb vbpcb vbnb vbncb lgb o1b vpreb okb kavs_pd
 XWB  0 o1b vbpb vbpcb vbnb vbncb lgb vpreb ibb inpb ob kavs_wires
@@ -65,7 +65,7 @@ CFB  okb 0 2f   ; a flop's input
 VDDC vddc 0 {vdd}
 XIC  vddc ibc ibias_fix ion=0
 XSC  cm inpc 0 kavs_src
-XFC  vddc 0 ibc inpc oc oc en pre okc kavs_amp
+XFC  vddc 0 ibc inpc oc oc en pre en okc kavs_amp
 CC   oc 0 5p
 CFC  okc 0 2f   ; a flop's input
 

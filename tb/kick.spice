@@ -14,7 +14,7 @@
 .include ../cir/kavs_amp.spice
 .include ibias.inc
 .include drive.inc
-.param t_rst=0.9u t_smp=1u tstop=4u
+.param t_rst=0.9u t_smp=1u tstop=25u
 .csparam vdd={vdd}
 .csparam t_smp={t_smp}
 .csparam tstop={tstop}
@@ -45,7 +45,7 @@ VRST rst 0 PWL(0 1 {t_rst} 1 {t_rst+1n} 0)
 * case 1: array reset to 0 V
 XS1 cm inp1 0 kavs_src
 XI1 vdd ib1 ibias_fix
-X1  vdd 0 ib1 inp1 out1 out1 en pre ok1 kavs_amp
+X1  vdd 0 ib1 inp1 out1 out1 en pre en ok1 kavs_amp
 CF1 ok1 0 2f       ; a flop's input
 CW1 out1 0 0.5p    ; wiring to the array
 XW1 out1 arr1 phi phib vdd 0 kavs_sw
@@ -55,7 +55,7 @@ SR1 arr1 0 rst 0 rsw
 * case 2: array reset to VDD
 XS2 cm inp2 0 kavs_src
 XI2 vdd ib2 ibias_fix
-X2  vdd 0 ib2 inp2 out2 out2 en pre ok2 kavs_amp
+X2  vdd 0 ib2 inp2 out2 out2 en pre en ok2 kavs_amp
 CF2 ok2 0 2f       ; a flop's input
 CW2 out2 0 0.5p    ; wiring to the array
 XW2 out2 arr2 phi phib vdd 0 kavs_sw
@@ -65,7 +65,7 @@ SR2 arr2 vdd rst 0 rsw
 .control
 set num_threads=1
 save v(out1) v(out2) v(arr1) v(arr2)
-tran 1n $&tstop 0 2n
+tran 1n $&tstop 0 5n
 let out1 = v(out1)
 let out2 = v(out2)
 let arr1 = v(arr1)

@@ -15,7 +15,7 @@ VCM cm 0 0.3
 
 * 20 fF on OUT
 XI1 vdd ib1 ibias_fix
-X1  vdd 0 ib1 cm inn1 out1 vdd 0 ok1 kavs_amp
+X1  vdd 0 ib1 cm inn1 out1 vdd 0 vdd ok1 kavs_amp
 CF1 ok1 0 2f    ; a flop's input
 CL1 out1 0 20f
 LB1 out1 inn1 1e9
@@ -23,7 +23,7 @@ CB1 inn1 acs 1
 
 * 1 pF on OUT
 XI2 vdd ib2 ibias_fix
-X2  vdd 0 ib2 cm inn2 out2 vdd 0 ok2 kavs_amp
+X2  vdd 0 ib2 cm inn2 out2 vdd 0 vdd ok2 kavs_amp
 CF2 ok2 0 2f    ; a flop's input
 CL2 out2 0 1p
 LB2 out2 inn2 1e9

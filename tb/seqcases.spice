@@ -72,7 +72,8 @@ XI1  vdda ib1 ibias_fix ion=0
 XE1  vdd 0 en1    enp1  kavs_drv
 XP1  vdd 0 pre_a1 prep1 kavs_drv
 XS1  vin inp1 0 kavs_src
-XA1  vdda 0 ib1 inp1 o1 o1 enp1 prep1 ok1 kavs_amp
+XB1  vdd 0 rdy1 abp1 kavs_drv
+XA1  vdda 0 ib1 inp1 o1 o1 enp1 prep1 abp1 ok1 kavs_amp
 CF1  ok1 0 2f   ; a flop's input
 C1   o1 0 5p
 S1   o1 0 0 hl hold
@@ -82,7 +83,8 @@ XI2  vdd ib2 ctl ibias_ctl
 XE2  vdd 0 en2    enp2  kavs_drv
 XP2  vdd 0 pre_a2 prep2 kavs_drv
 XS2  vin inp2 0 kavs_src
-XA2  vdd 0 ib2 inp2 o2 o2 enp2 prep2 ok2 kavs_amp
+XB2  vdd 0 rdy2 abp2 kavs_drv
+XA2  vdd 0 ib2 inp2 o2 o2 enp2 prep2 abp2 ok2 kavs_amp
 CF2  ok2 0 2f   ; a flop's input
 C2   o2 0 5p
 S2   o2 0 0 hl hold
@@ -91,7 +93,8 @@ XI3  vdd ib3 ibias_fix
 XE3  vdd 0 en3    enp3  kavs_drv
 XP3  vdd 0 pre_a3 prep3 kavs_drv
 XS3  vin inp3 0 kavs_src
-XA3  vdd 0 ib3 inp3 o3 o3 enp3 prep3 ok3 kavs_amp
+XB3  vdd 0 rdy3 abp3 kavs_drv
+XA3  vdd 0 ib3 inp3 o3 o3 enp3 prep3 abp3 ok3 kavs_amp
 CF3  ok3 0 2f   ; a flop's input
 C3   o3 0 5p
 S3   o3 0 0 hl hold
@@ -102,7 +105,8 @@ XI4  vdd ib4 ibias_fix
 XE4  vdd 0 en4    enp4  kavs_drv
 XP4  vdd 0 pre_a4 prep4 kavs_drv
 XS4  vin inp4 0 kavs_src
-XA4  vddd 0 ib4 inp4 o4 o4 enp4 prep4 ok4 kavs_amp
+XB4  vdd 0 rdy4 abp4 kavs_drv
+XA4  vddd 0 ib4 inp4 o4 o4 enp4 prep4 abp4 ok4 kavs_amp
 CF4  ok4 0 2f   ; a flop's input
 C4   o4 0 5p
 S4   o4 0 0 hl hold

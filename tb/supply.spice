@@ -36,7 +36,7 @@ XS7 cm inp7 0 kavs_src
 * enabled: 0.3 V unity-gain buffer, 5 pF
 VDD1 vdd1 0 {vdd}
 XI1 vdd1 ib1 ibias_fix
-X1  vdd1 0 ib1 inp1 out1 out1 en pre ok1 kavs_amp
+X1  vdd1 0 ib1 inp1 out1 out1 en pre en ok1 kavs_amp
 CF1 ok1 0 2f   ; a flop's input
 CL1 out1 0 5p
 * disabled (bias off, EN = PRE = 0), buffers with OUT held: INP at 0.3 V, OUT
@@ -46,7 +46,7 @@ CL1 out1 0 5p
 VDD2 vdd2 0 {vdd}
 XI2  vdd2 ib2 ibias_fix ion=0
 XC2  vdd2 0 ib2 inp2 o2 o1_2 vbp2 vbpc2 vbn2 vbnc2 vpre2 lg2 kavs_core
-XCS2 vdd2 0 o1_2 o2 vbp2 pre0 en0 kavs_cs
+XCS2 vdd2 0 o1_2 o2 vbn2 vbnc2 en0 0 kavs_cs
 XPD2 vdd2 0 en0 pre0 ib2 vbp2 vbpc2 vbn2 vbnc2 lg2 o1_2 vpre2 ok2 kavs_pd
 XW2  0 o1_2 vbp2 vbpc2 vbn2 vbnc2 lg2 vpre2 ib2 inp2 o2 kavs_wires
 CF2  ok2 0 2f   ; a flop's input
@@ -54,7 +54,7 @@ VO2 o2 0 0
 VDD3 vdd3 0 {vdd}
 XI3  vdd3 ib3 ibias_fix ion=0
 XC3  vdd3 0 ib3 inp3 o3 o1_3 vbp3 vbpc3 vbn3 vbnc3 vpre3 lg3 kavs_core
-XCS3 vdd3 0 o1_3 o3 vbp3 pre0 en0 kavs_cs
+XCS3 vdd3 0 o1_3 o3 vbn3 vbnc3 en0 0 kavs_cs
 XPD3 vdd3 0 en0 pre0 ib3 vbp3 vbpc3 vbn3 vbnc3 lg3 o1_3 vpre3 ok3 kavs_pd
 XW3  0 o1_3 vbp3 vbpc3 vbn3 vbnc3 lg3 vpre3 ib3 inp3 o3 kavs_wires
 CF3  ok3 0 2f   ; a flop's input
@@ -62,7 +62,7 @@ VO3 o3 0 0.3
 VDD4 vdd4 0 {vdd}
 XI4  vdd4 ib4 ibias_fix ion=0
 XC4  vdd4 0 ib4 inp4 o4 o1_4 vbp4 vbpc4 vbn4 vbnc4 vpre4 lg4 kavs_core
-XCS4 vdd4 0 o1_4 o4 vbp4 pre0 en0 kavs_cs
+XCS4 vdd4 0 o1_4 o4 vbn4 vbnc4 en0 0 kavs_cs
 XPD4 vdd4 0 en0 pre0 ib4 vbp4 vbpc4 vbn4 vbnc4 lg4 o1_4 vpre4 ok4 kavs_pd
 XW4  0 o1_4 vbp4 vbpc4 vbn4 vbnc4 lg4 vpre4 ib4 inp4 o4 kavs_wires
 CF4  ok4 0 2f   ; a flop's input
@@ -71,7 +71,7 @@ VO4 o4 0 {vdd}
 VDD5 vdd5 0 {vdd}
 XI5  vdd5 ib5 ibias_fix ion=0
 XC5  vdd5 0 ib5 inp5 o5 o1_5 vbp5 vbpc5 vbn5 vbnc5 vpre5 lg5 kavs_core
-XCS5 vdd5 0 o1_5 o5 vbp5 pre0 en0 kavs_cs
+XCS5 vdd5 0 o1_5 o5 vbn5 vbnc5 en0 0 kavs_cs
 XPD5 vdd5 0 en0 pre0 ib5 vbp5 vbpc5 vbn5 vbnc5 lg5 o1_5 vpre5 ok5 kavs_pd
 XW5  0 o1_5 vbp5 vbpc5 vbn5 vbnc5 lg5 vpre5 ib5 inp5 o5 kavs_wires
 CF5  ok5 0 2f   ; a flop's input
@@ -79,7 +79,7 @@ VO5 o5 0 0
 VDD6 vdd6 0 {vdd}
 XI6  vdd6 ib6 ibias_fix ion=0
 XC6  vdd6 0 ib6 inp6 o6 o1_6 vbp6 vbpc6 vbn6 vbnc6 vpre6 lg6 kavs_core
-XCS6 vdd6 0 o1_6 o6 vbp6 pre0 en0 kavs_cs
+XCS6 vdd6 0 o1_6 o6 vbn6 vbnc6 en0 0 kavs_cs
 XPD6 vdd6 0 en0 pre0 ib6 vbp6 vbpc6 vbn6 vbnc6 lg6 o1_6 vpre6 ok6 kavs_pd
 XW6  0 o1_6 vbp6 vbpc6 vbn6 vbnc6 lg6 vpre6 ib6 inp6 o6 kavs_wires
 CF6  ok6 0 2f   ; a flop's input
@@ -90,7 +90,7 @@ VDD7 vdd7 0 {vdd}
 VCT7 ctl7 0 PWL(0 0 1u 0 1.001u 1 5u 1 5.001u 0)   ; its bias input on with EN only
 XI7  vdd7 ib7 ctl7 ibias_ctl
 XC7  vdd7 0 ib7 inp7 o7 o1_7 vbp7 vbpc7 vbn7 vbnc7 vpre7 lg7 kavs_core
-XCS7 vdd7 0 o1_7 o7 vbp7 pre en7 kavs_cs
+XCS7 vdd7 0 o1_7 o7 vbn7 vbnc7 en7 en7 kavs_cs
 XPD7 vdd7 0 en7 pre ib7 vbp7 vbpc7 vbn7 vbnc7 lg7 o1_7 vpre7 ok7 kavs_pd
 XW7  0 o1_7 vbp7 vbpc7 vbn7 vbnc7 lg7 vpre7 ib7 inp7 o7 kavs_wires
 CF7  ok7 0 2f   ; a flop's input

@@ -86,7 +86,8 @@ XE1 vdd 0 en1    enp1  kavs_drv
 XP1 vdd 0 pre_a1 prep1 kavs_drv
 XS1 vin inp1 0 kavs_src
 XC1  vdd 0 ib1 inp1 o1 o1_1 vbp1 vbpc1 vbn1 vbnc1 vpre1 lg1 kavs_core
-XCS1 vdd 0 o1_1 o1 vbp1 prep1 enp1 kavs_cs
+XCS1 vdd 0 o1_1 o1 vbn1 vbnc1 enp1 abp1 kavs_cs
+XA1 vdd 0 rdy1 abp1 kavs_drv
 XPD1 vdd 0 enp1 prep1 ib1 vbp1 vbpc1 vbn1 vbnc1 lg1 o1_1 vpre1 ok1 kavs_pd
 CF1  ok1 0 2f   ; a flop's input
 XW1  0 o1_1 vbp1 vbpc1 vbn1 vbnc1 lg1 vpre1 ib1 inp1 o1 kavs_wires
@@ -97,7 +98,8 @@ XE2 vdd 0 en2    enp2  kavs_drv
 XP2 vdd 0 pre_a2 prep2 kavs_drv
 XS2 vin inp2 0 kavs_src
 XC2  vdd 0 ib2 inp2 o2 o1_2 vbp2 vbpc2 vbn2 vbnc2 vpre2 lg2 kavs_core
-XCS2 vdd 0 o1_2 o2 vbp2 prep2 enp2 kavs_cs
+XCS2 vdd 0 o1_2 o2 vbn2 vbnc2 enp2 abp2 kavs_cs
+XA2 vdd 0 rdy2 abp2 kavs_drv
 XPD2 vdd 0 enp2 prep2 ib2 vbp2 vbpc2 vbn2 vbnc2 lg2 o1_2 vpre2 ok2 kavs_pd
 CF2  ok2 0 2f   ; a flop's input
 XW2  0 o1_2 vbp2 vbpc2 vbn2 vbnc2 lg2 vpre2 ib2 inp2 o2 kavs_wires
@@ -108,7 +110,8 @@ XE3 vdd 0 en3    enp3  kavs_drv
 XP3 vdd 0 pre_a3 prep3 kavs_drv
 XS3 vin inp3 0 kavs_src
 XC3  vdd 0 ib3 inp3 o3 o1_3 vbp3 vbpc3 vbn3 vbnc3 vpre3 lg3 kavs_core
-XCS3 vdd 0 o1_3 o3 vbp3 prep3 enp3 kavs_cs
+XCS3 vdd 0 o1_3 o3 vbn3 vbnc3 enp3 abp3 kavs_cs
+XA3 vdd 0 rdy3 abp3 kavs_drv
 XPD3 vdd 0 enp3 prep3 ib3 vbp3 vbpc3 vbn3 vbnc3 lg3 o1_3 vpre3 ok3 kavs_pd
 CF3  ok3 0 2f   ; a flop's input
 XW3  0 o1_3 vbp3 vbpc3 vbn3 vbnc3 lg3 vpre3 ib3 inp3 o3 kavs_wires
@@ -119,7 +122,8 @@ XE4 vdd 0 en4    enp4  kavs_drv
 XP4 vdd 0 pre_a4 prep4 kavs_drv
 XS4 vin inp4 0 kavs_src
 XC4  vdd 0 ib4 inp4 o4 o1_4 vbp4 vbpc4 vbn4 vbnc4 vpre4 lg4 kavs_core
-XCS4 vdd 0 o1_4 o4 vbp4 prep4 enp4 kavs_cs
+XCS4 vdd 0 o1_4 o4 vbn4 vbnc4 enp4 abp4 kavs_cs
+XA4 vdd 0 rdy4 abp4 kavs_drv
 XPD4 vdd 0 enp4 prep4 ib4 vbp4 vbpc4 vbn4 vbnc4 lg4 o1_4 vpre4 ok4 kavs_pd
 CF4  ok4 0 2f   ; a flop's input
 XW4  0 o1_4 vbp4 vbpc4 vbn4 vbnc4 lg4 vpre4 ib4 inp4 o4 kavs_wires
@@ -130,7 +134,8 @@ XE5 vdd 0 en5    enp5  kavs_drv
 XP5 vdd 0 pre_a5 prep5 kavs_drv
 XS5 vin inp5 0 kavs_src
 XC5  vdd 0 ib5 inp5 o5 o1_5 vbp5 vbpc5 vbn5 vbnc5 vpre5 lg5 kavs_core
-XCS5 vdd 0 o1_5 o5 vbp5 prep5 enp5 kavs_cs
+XCS5 vdd 0 o1_5 o5 vbn5 vbnc5 enp5 abp5 kavs_cs
+XA5 vdd 0 rdy5 abp5 kavs_drv
 XPD5 vdd 0 enp5 prep5 ib5 vbp5 vbpc5 vbn5 vbnc5 lg5 o1_5 vpre5 ok5 kavs_pd
 CF5  ok5 0 2f   ; a flop's input
 XW5  0 o1_5 vbp5 vbpc5 vbn5 vbnc5 lg5 vpre5 ib5 inp5 o5 kavs_wires
@@ -141,7 +146,8 @@ XE6 vdd 0 en6    enp6  kavs_drv
 XP6 vdd 0 pre_a6 prep6 kavs_drv
 XS6 vin inp6 0 kavs_src
 XC6  vdd 0 ib6 inp6 o6 o1_6 vbp6 vbpc6 vbn6 vbnc6 vpre6 lg6 kavs_core
-XCS6 vdd 0 o1_6 o6 vbp6 prep6 enp6 kavs_cs
+XCS6 vdd 0 o1_6 o6 vbn6 vbnc6 enp6 abp6 kavs_cs
+XA6 vdd 0 rdy6 abp6 kavs_drv
 XPD6 vdd 0 enp6 prep6 ib6 vbp6 vbpc6 vbn6 vbnc6 lg6 o1_6 vpre6 ok6 kavs_pd
 CF6  ok6 0 2f   ; a flop's input
 XW6  0 o1_6 vbp6 vbpc6 vbn6 vbnc6 lg6 vpre6 ib6 inp6 o6 kavs_wires
@@ -152,7 +158,8 @@ XE7 vdd 0 en7    enp7  kavs_drv
 XP7 vdd 0 pre_a7 prep7 kavs_drv
 XS7 vin inp7 0 kavs_src
 XC7  vdd 0 ib7 inp7 o7 o1_7 vbp7 vbpc7 vbn7 vbnc7 vpre7 lg7 kavs_core
-XCS7 vdd 0 o1_7 o7 vbp7 prep7 enp7 kavs_cs
+XCS7 vdd 0 o1_7 o7 vbn7 vbnc7 enp7 abp7 kavs_cs
+XA7 vdd 0 rdy7 abp7 kavs_drv
 XPD7 vdd 0 enp7 prep7 ib7 vbp7 vbpc7 vbn7 vbnc7 lg7 o1_7 vpre7 ok7 kavs_pd
 CF7  ok7 0 2f   ; a flop's input
 XW7  0 o1_7 vbp7 vbpc7 vbn7 vbnc7 lg7 vpre7 ib7 inp7 o7 kavs_wires
@@ -163,7 +170,8 @@ XE8 vdd 0 en8    enp8  kavs_drv
 XP8 vdd 0 pre_a8 prep8 kavs_drv
 XS8 vin inp8 0 kavs_src
 XC8  vdd 0 ib8 inp8 o8 o1_8 vbp8 vbpc8 vbn8 vbnc8 vpre8 lg8 kavs_core
-XCS8 vdd 0 o1_8 o8 vbp8 prep8 enp8 kavs_cs
+XCS8 vdd 0 o1_8 o8 vbn8 vbnc8 enp8 abp8 kavs_cs
+XA8 vdd 0 rdy8 abp8 kavs_drv
 XPD8 vdd 0 enp8 prep8 ib8 vbp8 vbpc8 vbn8 vbnc8 lg8 o1_8 vpre8 ok8 kavs_pd
 CF8  ok8 0 2f   ; a flop's input
 XW8  0 o1_8 vbp8 vbpc8 vbn8 vbnc8 lg8 vpre8 ib8 inp8 o8 kavs_wires
