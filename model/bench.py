@@ -110,6 +110,7 @@ def amp_include(path_out):
             if t[-1].lower() == "kavs_cs":
                 vpos = _subckt_port(lines_netlist(), "kavs_cs", "VDD")
                 t[1 + vpos] = "VDDS"
+                t[-1:] = ["PG", "kavs_cs_x"]
                 cs_lines += 1
             variant.append(" ".join(t))
         else:
@@ -123,9 +124,35 @@ def amp_include(path_out):
     with open(path_out, "w") as fh:
         fh.write("* kavs_amp from cir/kavs_amp.spice, .include lines dropped\n")
         fh.write("\n".join(lines) + "\n\n")
-        fh.write("* kavs_amp_x: kavs_amp with O1, VPRE and the second stage's supply as ports\n")
+        fh.write("* kavs_cs_x: the run's kavs_cs with the load's gate PG as a port\n")
+        fh.write("\n".join(cs_variant(lines_netlist())) + "\n\n")
+        fh.write("* kavs_amp_x: kavs_amp with O1, VPRE, the second stage's supply and its\n"
+                 "* load's gate PG as ports\n")
         fh.write("\n".join(variant) + "\n")
     return ports
+
+
+def cs_variant(lines):
+    """kavs_cs_x: the run's kavs_cs, its internal net PG (the class-AB load's
+    gate) added as a last port."""
+    head = [k for k, l in enumerate(lines)
+            if len(l.split()) > 1 and l.split()[0].lower() == ".subckt"
+            and l.split()[1].lower() == "kavs_cs"]
+    if len(head) != 1:
+        raise BenchError("the run's netlist defines kavs_cs %d times, the bench expects one"
+                         % len(head))
+    h = head[0]
+    end = next((k for k in range(h, len(lines)) if re.match(r"\s*\.ends\b", lines[k], re.I)),
+               None)
+    if end is None or h + 1 < len(lines) and lines[h + 1].lstrip().startswith("+"):
+        raise BenchError("kavs_cs in the run's netlist: no .ends, or its port list runs on")
+    t = lines[h].split()
+    if "PG" in (p.upper() for p in t[2:]):
+        raise BenchError("kavs_cs has a port PG already")
+    body = lines[h + 1:end]
+    if not any("PG" in (n.upper() for n in l.split(";")[0].split()[1:]) for l in body):
+        raise BenchError("kavs_cs has no net PG (the class-AB load's gate) to bring out")
+    return ([".subckt kavs_cs_x %s PG" % " ".join(t[2:])] + body + [".ends kavs_cs_x"])
 
 
 _NETLIST = []
@@ -188,16 +215,20 @@ def prepare(folder, env):
 # ---- the transistor runs ----
 def tr_runs(folder, dut, vdd):
     out = {}
-    run(folder, "ac", decks.ac(dut, ROOT, vdd), ["ac.raw", "ac.txt", "drv.raw", "v1n.raw",
-                                                 "v1p.raw"])
-    op = read_params(os.path.join(folder, "ac.txt"), ["v_out", "v_ib", "i_ib", "v_o1", "v_pre"])
+    run(folder, "ac", decks.ac(dut, ROOT, vdd), ["ac.raw", "ac.txt", "drv.raw", "ld.raw",
+                                                 "v1n.raw", "v1p.raw"])
+    op = read_params(os.path.join(folder, "ac.txt"), ["v_out", "v_ib", "i_ib", "v_o1", "v_pre",
+                                                      "v_pg"])
     if abs(op["v_out"] - 0.5 * vdd) > SERVO_TOL:
         raise BenchError("ac: the servo left OUT at %.4g V, not VDD/2" % op["v_out"])
     p = one_plot(folder, "ac.raw")
     out["ac"] = dict(op=op, f=p.scale.real, h_out=p.get("h_out"), h_o1=p.get("h_o1"),
-                     z_o1=p.get("z_o1"), z_pre=p.get("z_pre"), z_out=p.get("z_out"))
+                     z_o1=p.get("z_o1"), z_pre=p.get("z_pre"), z_out=p.get("z_out"),
+                     h_pg=p.get("h_pg"))
     p = one_plot(folder, "drv.raw")
     out["drv"] = (p.scale, p.get("i_drv"))
+    p = one_plot(folder, "ld.raw")
+    out["ld"] = (p.scale, p.get("i_ld"))
     p = one_plot(folder, "v1n.raw")
     out["v1n"] = (p.scale, p.get("i_sink"))
     p = one_plot(folder, "v1p.raw")
@@ -255,8 +286,33 @@ def wake_figures(p, vdd, kind):
 def fit_all(tr, vdd):
     ac = tr["ac"]
     f, op = ac["f"], ac["op"]
-    par, ac_rms, ac_worst = fit.fit_ac(f, ac["h_out"], ac["h_o1"], ac["z_o1"], ac["z_out"], CL)
+    ugb_tr = ugb_pm(f, ac["h_out"])[0]
+
+    # the class-AB load: PG's coupling to O1 (kab, tab), and the load against
+    # its gate (s3, its gm/I at PG's DC level, the replica's gate); the
+    # replica's current is the second stage's supply with the driver off
+    # (O1 at 0 V in the driver's sweep)
+    kab, tab, cpl_rms = fit.fit_coupling(f, ac["h_pg"], fit.AC_F_MAX_UGB * ugb_tr)
+    vsg_q = vdd - op["v_pg"]
+    v, i = tr["ld"]
+    vsg, i_ld = vdd - np.asarray(v, dtype=float), np.asarray(i, dtype=float)
+    i_ld_q = float(np.interp(vsg_q, vsg[::-1], i_ld[::-1]))
+    s3, gm_i3, ld_rms = fit.fit_load(vsg, i_ld, i_ld_q, vsg_q)
+    v, i = tr["drv"]
+    if abs(v[0]) > 1e-9:
+        raise BenchError("the driver's sweep does not start at O1 = 0 V")
+    i_rep = float(i[0])
+    if not 0 < i_rep < 0.5 * i_ld_q:
+        raise BenchError("the load's replica draws %.4g A (the load %.4g A)" % (i_rep, i_ld_q))
+    drv = (v, i - i_rep)
+    say("class-AB load: kab %.4g, tab %.4g s (rms %.3g); s3 %.4g V, gm/I %.4g /V (rms %.3g); "
+        "replica %.4g A" % (kab, tab, cpl_rms, s3, gm_i3, ld_rms, i_rep))
+    ab_fixed = dict(gm3=gm_i3 * i_ld_q, kab=kab, tab=tab)
+
+    par, ac_rms, ac_worst = fit.fit_ac(f, ac["h_out"], ac["h_o1"], ac["z_o1"], ac["z_out"], CL,
+                                       fixed=ab_fixed)
     say("ac fit: rms %.4g, worst %.4g" % (ac_rms, ac_worst))
+    par.update(kab=kab, tab=tab, s3=s3, vsg3=vsg_q, irep=i_rep)
     par["gm1_ac"], par["g1_ac"] = par["gm1"], par["g1"]      # see stage1
     par["v1q"] = op["v_o1"]
     par["v1pre"] = op["v_pre"]
@@ -273,7 +329,7 @@ def fit_all(tr, vdd):
     if not t[-1] > tstop - SETTLE:
         raise BenchError("wake: the run stopped at %.4g s" % t[-1])
     t_lo, t_hi = t0 + ton - 2 * SETTLE, t0 + ton
-    i_cs = time_mean(t, -w.get("i(vds2)"), t_lo, t_hi)
+    i_cs = time_mean(t, -w.get("i(vds2)"), t_lo, t_hi) - i_rep     # the load's, replica off
     i_core = time_mean(t, -w.get("i(vdd2)"), t_lo, t_hi)
     ioff = max(time_mean(t, -w.get("i(vdd%d)" % k), tstop - 5 * SETTLE, t[-1]) for k in (3, 4, 5))
     if not ioff > 0:
@@ -296,7 +352,7 @@ def fit_all(tr, vdd):
         % (par["vt1n"], par["k1n"], r1n, par["vt1p"], par["k1p"], r1p))
 
     # the driver's weak-inversion slope, from its swept transfer
-    s2, drv_rms = fit.fit_driver(*tr["drv"], i_cs)
+    s2, drv_rms = fit.fit_driver(*drv, i_cs)
     par["s2"] = s2
     say("driver fit: s2 %.4g V, rms %.3g" % (s2, drv_rms))
 
@@ -315,31 +371,45 @@ def fit_all(tr, vdd):
     say("swing fit: vtn %.4g V, kn %.4g, vtp %.4g V, kp %.4g, rms %.3g dB"
         % (sw["vtn"], sw["kn"], sw["vtp"], sw["kp"], sw_rms))
 
-    # bias state: W2's second-stage load current (a copy of the tail on VBP,
-    # OUT held still) over its final value, from EN; toff from its fall
+    # bias state: its switch-on td where W2's core current (all but the second
+    # stage) first stays above half its final value; its width tw and lag tb,
+    # with cpg, the capacitance the replica's sink pulls down, from W2's
+    # second-stage current (load and replica, OUT held still, AB low) over its
+    # final value, against the model's load and gate x driven by W2's own O1
+    # (fit.load_wake); toff from its fall after EN falls
     wf = wake_figures(w, vdd, "tr")
-    n = -w.get("i(vds2)") / i_cs
-    tg = np.linspace(0.0, 4e-6, 401)
+    n = -w.get("i(vds2)") / (i_cs + i_rep)
+    tg = np.linspace(0.0, min(4e-6, decks.WAKE_TAB), 401)
     ng = np.interp(t0 + tg, t, n)
-    td, tw, tb, lag_rms = fit.fit_bias_state(tg, ng)
-    par["td"], par["tw"], par["tb"] = td, tw, tb
+    core = -w.get("i(vdd2)") / i_core
+    td = fit.core_start(tg, np.interp(t0 + tg, t, core))
+    v1g = np.interp(t0 + tg, t, w.get("v(o1_2)"))
+    tw, tb, cpg, lag_rms = fit.fit_load_wake(tg, ng, v1g, td, i_rep, kab, vsg_q, s3, gm_i3)
+    par["td"], par["tw"], par["tb"], par["cpg"] = td, tw, tb, cpg
     par["toff"] = fit.fall_toff(t, n, t0 + ton)
-    # BIAS_OK: high above the bias state at which the transistors' flag rises
+    # BIAS_OK: high above the bias state and the start-up clock that the model
+    # has when the transistors' flag rises
     if wf["t_ok"] is not None:
-        par["bok"] = float(np.clip(np.interp(t0 + wf["t_ok"], t, n), 0.05, 0.95))
+        b_ok = float(fit.bias_state_step(np.array([wf["t_ok"]]), td, tw, tb)[0])
+        par["bok"] = float(np.clip(b_ok, 0.05, 0.95))
+        par["cok"] = 1.0 - math.exp(-wf["t_ok"] / (2.0 * td))
     else:
-        par["bok"] = 0.5
-        say("the transistor macro has no BIAS_OK: bok left at the model's 0.5")
-    say("bias state: td %.4g s, tw %.4g s, tb %.4g s, rms %.3g; toff %.4g s"
-        % (td, tw, tb, lag_rms, par["toff"]))
+        par["bok"], par["cok"] = 0.5, 0.0
+        say("the transistor macro has no BIAS_OK: bok left at the model's 0.5, cok at 0")
+    say("bias state: td %.4g s, tw %.4g s, tb %.4g s; cpg %.4g F; rms %.3g; toff %.4g s; "
+        "bok %.3g, cok %.3g" % (td, tw, tb, cpg, lag_rms, par["toff"], par["bok"], par["cok"]))
 
     # offset: the buffer's settled error, less what the finite gain explains
     a0 = par["gm1_ac"] * par["gm2"] / (par["g1_ac"] * par["g2"])
     par["vos"] = (wf["final"] - VCM) + (VCM - 0.5 * vdd) / a0
 
+    # the load's gm at x = 0 from its fitted gm/I, at the model's i2q
+    par["gm3"] = gm_i3 * par["i2q"]
+
     fit.driver_shape(par["gm2"], par["i2q"], s2)        # FitError if gm2/i2q is out of reach
+    fit.driver_shape(par["gm3"], par["i2q"], s3)        # the same for the load
     info = dict(ac_rms=ac_rms, ac_worst=ac_worst, swing_rms_db=sw_rms, lag_rms=lag_rms,
-                drv_rms=drv_rms, rail1_rms=max(r1n, r1p))
+                drv_rms=drv_rms, rail1_rms=max(r1n, r1p), cpl_rms=cpl_rms, ld_rms=ld_rms)
     return par, info, wf
 
 
@@ -352,13 +422,14 @@ def stage1(par, vdd):
 
 
 # as model/kavs_amp.va lists them: first stage, compensation, second stage,
-# supply, bias input, wake-up and precharge, BIAS_OK
+# class-AB load, supply, bias input, wake-up and precharge, BIAS_OK
 PARAM_ORDER = ("gm1", "i1max", "tf", "g1", "c1", "v1q", "vos", "vt1n", "k1n", "vt1p", "k1p",
                "cc", "rz",
                "gm2", "s2", "i2q", "g2", "co", "vtn", "kn", "vtp", "kp",
-               "icore", "ioff",
+               "gm3", "s3", "kab", "tab", "vsg3", "cpg",
+               "icore", "irep", "ioff",
                "rib", "ibnom", "td", "tw", "tb", "toff", "v1pre", "rpre",
-               "bok")
+               "bok", "cok")
 
 
 def model_card(par, path):
@@ -459,9 +530,12 @@ def main():
         ("avg_ua_1khz", avg * 1e6),
         ("duty_err_mv", duty_err * 1e3),
         ("fp1_hz", poles[0]), ("fp2_hz", poles[1]), ("fz_hz", zero),
+        ("fab_p_hz", fit.ab_doublet(par)[0]), ("fab_z_hz", fit.ab_doublet(par)[1]),
+        ("kab", par["kab"]), ("tab_us", par["tab"] * 1e6),
         ("ac_fit_rms", info["ac_rms"]), ("lag_fit_rms", info["lag_rms"]),
         ("swing_fit_rms_db", info["swing_rms_db"]), ("drv_fit_rms", info["drv_rms"]),
         ("rail1_fit_rms", info["rail1_rms"]),
+        ("ab_coupling_fit_rms", info["cpl_rms"]), ("load_fit_rms", info["ld_rms"]),
     ]
     if wf_tr["t_ok"] is not None:
         fig.insert(fig.index(("t_bias_ok_us_model", wf_m["t_ok"] * 1e6)),

@@ -24,14 +24,17 @@ import re
 CL = 5e-12          # F: the specification's load on OUT
 VCM = 0.3           # V: the specification's input common mode
 
-# The model's ports: the macro's, plus BIAS_OK.
-MODEL_PORTS = ("VDD", "VSS", "IBIAS", "INP", "INN", "OUT", "EN", "PRE", "BIAS_OK")
-# kavs_amp_x: the transistor macro with O1 and VPRE brought out and the second
-# stage on a supply of its own (VDDS), for the fit's probes.
-EXTRA_PORTS = ("O1", "VPRE", "VDDS")
+# The model's ports: the macro's, in its order (AB, the class-AB enable, before BIAS_OK).
+MODEL_PORTS = ("VDD", "VSS", "IBIAS", "INP", "INN", "OUT", "EN", "PRE", "AB", "BIAS_OK")
+# kavs_amp_x: the transistor macro with O1, VPRE and the load's gate PG
+# brought out and the second stage on a supply of its own (VDDS), for the
+# fit's probes.
+EXTRA_PORTS = ("O1", "VPRE", "VDDS", "PG")
 
 # ---- wake: EN at T0, PRE falling TPRE later (the wake bench's fast case),
-# EN falling TON after T0; the settled value is OUT's mean over the last 1 us
+# AB rising WAKE_TAB after T0 (READY at its latest, DUTY_TREADY below: the
+# sequencer holds AB low until READY, so the wake settles in class A), EN
+# falling TON after T0; the settled value is OUT's mean over the last 1 us
 # before EN falls ----
 WAKE_T0, WAKE_TPRE, WAKE_TON, WAKE_TSTOP = 1e-6, 2e-6, 12e-6, 15e-6
 # ---- step: OUT from 0.3 V to VDD - 0.25 V at STEP_T1, back at STEP_T2 ----
@@ -65,6 +68,7 @@ N_PRE, N_RDY = seq_counts()
 DUTY_TPER, DUTY_TSAMPLE, DUTY_TEN, DUTY_N = 1e-3, 1e-6, 10e-6, 3
 DUTY_TREADY = T_OK_MAX + (N_PRE + 2 + N_RDY) * TCLK
 DUTY_TW = DUTY_TREADY + DUTY_TSAMPLE
+WAKE_TAB = DUTY_TREADY
 
 
 class Dut:
@@ -129,7 +133,10 @@ def ac(dut, root, vdd):
     current into O1 with PRE low and high (v1's impedance, PRE's path); D, an
     AC current into OUT with no load (the output impedance); E, the driver's
     transfer, O1 swept with OUT held at VDD/2 and the second stage on VDSE;
-    F and G, the first stage's full current out of and into O1, O1 swept."""
+    F and G, the first stage's full current out of and into O1, O1 swept;
+    H, the load's current against its gate PG, swept, the driver off.  B also
+    gives PG over O1 (the class-AB coupling) and PG's DC level, the replica's
+    gate pd."""
     tr = dut.kind == "tr"
     d = [dut.head("open-loop ac", root), """
 VDD vdd 0 {vdd}
@@ -143,7 +150,7 @@ VMIA iba_s iba 0
 %s
 CLA outa 0 %s
 %s""" % (_n(VCM), dut.line("A", dict(VDD="vdd", VSS="0", IBIAS="iba", INP="inpa", INN="inna",
-                                     OUT="outa", EN="vdd", PRE="0")), _n(CL),
+                                     OUT="outa", EN="vdd", PRE="0", AB="vdd")), _n(CL),
          _servo("A", "inna", "outa"))]
     if tr:
         for k, pre in (("B", "0"), ("C", "vdd")):
@@ -154,15 +161,15 @@ CL%s out%s 0 %s
 II%s 0 o1%s DC 0 AC 1
 %s""" % (k, "high" if pre == "vdd" else "low", k, k,
                 dut.line(k, dict(VDD="vdd", VSS="0", IBIAS="ib" + k, INP="cm", INN="inn" + k,
-                                 OUT="out" + k, EN="vdd", PRE=pre, O1="o1" + k,
-                                 VPRE="vpre" + k, VDDS="vdd"), probe=True),
+                                 OUT="out" + k, EN="vdd", PRE=pre, AB="vdd", O1="o1" + k,
+                                 VPRE="vpre" + k, VDDS="vdd", PG="pg" + k), probe=True),
                 k, k, _n(CL), k, k, _servo(k, "inn" + k, "out" + k)))
         d.append("""* D: INP at DC, no load, an AC current into OUT
 XID vdd ibD ibias_fix
 %s
 IID 0 outD DC 0 AC 1
 %s""" % (dut.line("D", dict(VDD="vdd", VSS="0", IBIAS="ibD", INP="cm", INN="innD", OUT="outD",
-                             EN="vdd", PRE="0")), _servo("D", "innD", "outD")))
+                             EN="vdd", PRE="0", AB="vdd")), _servo("D", "innD", "outD")))
         d.append("""* E: O1 forced (swept by dc), OUT held at VDD/2
 XIE vdd ibE ibias_fix
 VDSE vdsE 0 {vdd}
@@ -170,7 +177,8 @@ VDSE vdsE 0 {vdd}
 VO1E o1E 0 0.4
 VOUTE outE mid 0
 """ % dut.line("E", dict(VDD="vdd", VSS="0", IBIAS="ibE", INP="cm", INN="cm", OUT="outE",
-                           EN="vdd", PRE="0", O1="o1E", VPRE="vpreE", VDDS="vdsE"), probe=True))
+                           EN="vdd", PRE="0", AB="vdd", O1="o1E", VPRE="vpreE", VDDS="vdsE", PG="pgE"),
+                 probe=True))
         for k, sign in (("F", "+"), ("G", "-")):
             d.append("""* %s: O1 forced (swept by dc), OUT held at VDD/2, INP 0.2 V %s INN: the first
 * stage's whole current %s O1, against O1's voltage
@@ -181,8 +189,18 @@ VO1%s o1%s 0 0.4
 VOUT%s out%s mid 0
 """ % (k, "above" if sign == "+" else "below", "out of" if sign == "+" else "into", k, k, k, k,
        sign, dut.line(k, dict(VDD="vdd", VSS="0", IBIAS="ib" + k, INP="inp" + k, INN="cm",
-                              OUT="out" + k, EN="vdd", PRE="0", O1="o1" + k, VPRE="vpre" + k,
-                              VDDS="vdd"), probe=True), k, k, k, k))
+                              OUT="out" + k, EN="vdd", PRE="0", AB="vdd", O1="o1" + k, VPRE="vpre" + k,
+                              VDDS="vdd", PG="pg" + k), probe=True), k, k, k, k))
+        d.append("""* H: the load's gate PG forced (swept by dc), O1 at 0 V (the driver off), OUT
+* held at VDD/2: the load's current, into VOUTH, against its gate
+XIH vdd ibH ibias_fix
+%s
+VO1H o1H 0 0
+VPGH pgH 0 0.5
+VOUTH outH mid 0
+""" % dut.line("H", dict(VDD="vdd", VSS="0", IBIAS="ibH", INP="cm", INN="cm", OUT="outH",
+                           EN="vdd", PRE="0", AB="vdd", O1="o1H", VPRE="vpreH", VDDS="vdd",
+                           PG="pgH"), probe=True))
     d.append(dut.control())
     d.append("""op
 let v_out = v(outa)
@@ -194,8 +212,10 @@ echo "i_ib = $&i_ib" >> ac.txt""")
     if tr:
         d.append("""let v_o1 = v(xa.o1)
 let v_pre = v(xa.vpre)
+let v_pg = v(pgb)
 echo "v_o1 = $&v_o1" >> ac.txt
-echo "v_pre = $&v_pre" >> ac.txt""")
+echo "v_pre = $&v_pre" >> ac.txt
+echo "v_pg = $&v_pg" >> ac.txt""")
     d.append("""ac dec 20 0.1 100meg
 let h_out = v(outa)""")
     if tr:
@@ -203,18 +223,24 @@ let h_out = v(outa)""")
 let z_o1 = v(o1b)
 let z_pre = v(o1c)
 let z_out = v(outd)
-write ac.raw h_out h_o1 z_o1 z_pre z_out
-* the driver: its current is the load's (from VDSE) less what VOUTE takes
+let h_pg = v(pgb) / v(o1b)
+write ac.raw h_out h_o1 z_o1 z_pre z_out h_pg
+* the driver: the second stage's supply (load and the load's replica, from
+* VDSE) less what VOUTE takes; at O1 = 0 V, the driver off, that is the replica's
 dc VO1E 0 %s 2m
 let i_drv = -i(vdse) - i(voute)
 write drv.raw i_drv
+* the load against its gate, the driver off
+dc VPGH 0 %s 2m
+let i_ld = i(vouth)
+write ld.raw i_ld
 * the first stage's current out of O1 (INP high) and into it (INP low)
 dc VO1F 0 %s 5m
 let i_sink = -i(vo1f)
 write v1n.raw i_sink
 dc VO1G 0 %s 5m
 let i_src = i(vo1g)
-write v1p.raw i_src""" % (_n(0.5 * vdd), _n(vdd), _n(vdd)))
+write v1p.raw i_src""" % (_n(0.5 * vdd), _n(vdd), _n(vdd), _n(vdd)))
     else:
         d.append("write ac.raw h_out")
     d.append(".endc\n.end\n")
@@ -238,7 +264,7 @@ RF inn out 1g
 CL out 0 %s
 """ % (_n(STEP_T1), _n(STEP_T2), _n(VCM),
        dut.line("1", dict(VDD="vdd", VSS="0", IBIAS="ib", INP="cm", INN="inn", OUT="out",
-                          EN="vdd", PRE="0")), _n(CL)),
+                          EN="vdd", PRE="0", AB="vdd")), _n(CL)),
         dut.control(), """tran 2n %s 0 5n
 write step.raw v(out)
 .endc
@@ -248,7 +274,8 @@ write step.raw v(out)
 
 # ---- wake-up, supply on and off ----
 def wake(dut, root):
-    """W1: 0.3 V buffer, OUT held at 0 V while EN is low: the wake-up.
+    """EN, PRE and AB as the sequencer drives them (AB rises WAKE_TAB after EN).
+    W1: 0.3 V buffer, OUT held at 0 V while EN is low: the wake-up.
     W2: the same, OUT held at 0.3 V, so that it barely moves; its BIAS_OK.
     Transistors: kavs_amp_x, the second stage's load on VDS2, whose current
     (a copy on VBP, as the tail) gives the bias state.
@@ -257,13 +284,15 @@ def wake(dut, root):
     drivers hang from VDDB, so each VDDn carries one macro's current."""
     tr = dut.kind == "tr"
     d = [dut.head("wake-up and supply", root), """
-.param t0=%s tpre=%s ton=%s vin=%s
+.param t0=%s tpre=%s tab=%s ton=%s vin=%s
 VDDB vddb 0 {vdd}
 VIN vin 0 {vin}
 VEN en_l 0 PWL(0 0 {t0} 0 {t0+1n} {vdd} {t0+ton} {vdd} {t0+ton+1n} 0)
 VPR pre_l 0 PWL(0 0 {t0} 0 {t0+1n} {vdd} {t0+tpre} {vdd} {t0+tpre+1n} 0)
+VAB ab_l 0 PWL(0 0 {t0+tab} 0 {t0+tab+1n} {vdd} {t0+ton} {vdd} {t0+ton+1n} 0)
 XDE vddb 0 en_l en kavs_drv
 XDP vddb 0 pre_l pre kavs_drv
+XDA vddb 0 ab_l ab kavs_drv
 .model hold sw vt={-vdd/2} vh=0.01 ron=100 roff=1e15
 
 * W1: wake-up from OUT at 0 V
@@ -282,13 +311,13 @@ XS2 vin inp2 0 kavs_src
 %s
 C2 out2 0 %s
 S2 out2 vin 0 en_l hold
-""" % (_n(WAKE_T0), _n(WAKE_TPRE), _n(WAKE_TON), _n(VCM),
+""" % (_n(WAKE_T0), _n(WAKE_TPRE), _n(WAKE_TAB), _n(WAKE_TON), _n(VCM),
        dut.line("1", dict(VDD="vdd1", VSS="0", IBIAS="ib1", INP="inp1", INN="out1",
-                          OUT="out1", EN="en", PRE="pre")), _n(CL),
+                          OUT="out1", EN="en", PRE="pre", AB="ab")), _n(CL),
        "VDS2 vds2 0 {vdd}" if tr else "* (the model's second stage shares VDD2)",
        dut.line("2", dict(VDD="vdd2", VSS="0", IBIAS="ib2", INP="inp2", INN="out2",
-                          OUT="out2", EN="en", PRE="pre", O1="o1_2", VPRE="vpre2",
-                          VDDS="vds2"), probe=tr), _n(CL))]
+                          OUT="out2", EN="en", PRE="pre", AB="ab", O1="o1_2", VPRE="vpre2",
+                          VDDS="vds2", PG="pg2"), probe=tr), _n(CL))]
     saves = ["v(out1)", "v(out2)", "i(vdd1)", "i(vdd2)"]
     if "BIAS_OK" in dut.ports:
         saves.append("v(bok_2)")
@@ -302,8 +331,8 @@ XS%s vin inp%s 0 kavs_src
 VO%s o%s 0 %s
 """ % (k, k, k, k, k, k, k,
        dut.line(k, dict(VDD="vdd" + k, VSS="0", IBIAS="ib" + k, INP="inp" + k, INN="o" + k,
-                        OUT="o" + k, EN="0", PRE="0")), k, k, vo))
-        saves += ["i(vds2)", "i(vdd3)", "i(vdd4)", "i(vdd5)"]
+                        OUT="o" + k, EN="0", PRE="0", AB="0")), k, k, vo))
+        saves += ["i(vds2)", "v(o1_2)", "i(vdd3)", "i(vdd4)", "i(vdd5)"]
     d.append(dut.control())
     d.append("""save %s
 tran 5n %s 0 10n
@@ -332,7 +361,7 @@ XI vdd ib ibias_fix
 CL out 0 %s
 %s""" % (_n(VCM), _n(0.5 * vdd),
         dut.line("1", dict(VDD="vdd", VSS="0", IBIAS="ib", INP="inp", INN="inn", OUT="out",
-                           EN="vdd", PRE="0")), _n(CL), _servo("", "inn", "out")), dut.control(),
+                           EN="vdd", PRE="0", AB="vdd")), _n(CL), _servo("", "inn", "out")), dut.control(),
          "echo \"n = %d\" > swing.txt" % len(swing_levels(vdd))]
     # one op and a one-point ac at 0.1 Hz (far below p1) a level
     for k, v in enumerate(swing_levels(vdd)):
@@ -352,22 +381,24 @@ def duty(dut, root):
     if dut.kind != "model":
         raise ValueError("the duty deck runs on the model")
     return "\n".join([dut.head("duty cycle at 1 kHz", root), """
-.param tper=%s ten=%s tw=%s tpre=%s
+.param tper=%s ten=%s tw=%s tpre=%s tab=%s
 VDD vdd 0 {vdd}
 VDRV vdrv 0 {vdd}
 VIN vin 0 %s
 VEN en_l 0 PULSE(0 {vdd} {ten} 1n 1n {tw} {tper})
 VPR pre_l 0 PULSE(0 {vdd} {ten} 1n 1n {tpre} {tper})
+VAB ab_l 0 PULSE(0 {vdd} {ten+tab} 1n 1n {tw-tab} {tper})
 XDE vdrv 0 en_l en kavs_drv
 XDP vdrv 0 pre_l pre kavs_drv
+XDA vdrv 0 ab_l ab kavs_drv
 * the 1 uA bias input, on while EN is high, drawn from VDD
 BIB vdd ib I = 1u * v(en_l) / v(vdd)
 XS vin inp 0 kavs_src
 %s
 CL out 0 %s
-""" % (_n(DUTY_TPER), _n(DUTY_TEN), _n(DUTY_TW), _n(WAKE_TPRE), _n(VCM),
+""" % (_n(DUTY_TPER), _n(DUTY_TEN), _n(DUTY_TW), _n(WAKE_TPRE), _n(DUTY_TREADY), _n(VCM),
        dut.line("1", dict(VDD="vdd", VSS="0", IBIAS="ib", INP="inp", INN="out", OUT="out",
-                          EN="en", PRE="pre")), _n(CL)),
+                          EN="en", PRE="pre", AB="ab")), _n(CL)),
         dut.control(), """save i(vdd) v(out)
 tran 10n %s 0 1u
 write duty.raw i(vdd) v(out)

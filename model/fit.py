@@ -19,6 +19,8 @@ __all__ = [
     "precharge_r", "slew_rate", "bias_state_step", "fit_bias_state", "fall_toff",
     "softplus", "driver_curve", "driver_shape", "fit_driver",
     "rail_factor", "fit_rail", "stage1_at_q", "swing_gain", "fit_swing", "SWING_NAMES",
+    "AB_NAMES", "coupling", "fit_coupling", "fit_load", "ab_doublet",
+    "core_start", "load_shape", "load_wake", "fit_load_wake",
 ]
 
 # ---- bounds on the residuals: a fit above them fails the bench.  The five
@@ -31,8 +33,13 @@ LAG_RMS_MAX = 0.15      # rms of the bias state's normalised step, 0..1
 SWING_RMS_MAX_DB = 3.0  # rms of the gain drop near the rails, dB
 DRV_RMS_MAX = 0.15      # rms of ln(i_model / i_tr) over the driver's sweep
 RAIL_RMS_MAX = 0.1      # rms of a rail factor's fit, as a share of the full current
+COUPLING_RMS_MAX = 0.05  # rms of log(PG/O1 model / measured), where |PG/O1| > COUPLING_FLOOR kab
+COUPLING_FLOOR = 0.01   # the coupling is fitted where it is above this share of its plateau
+LOAD_RMS_MAX = 0.15     # rms of ln(i_model / i_tr) over the load's sweep
 
 DRV_SPAN = (1.0 / 300.0, 2.0)   # the driver is fitted where i_drv / i2q lies in this span
+LOAD_SPAN = (1.0 / 300.0, 60.0)  # the load where i_ld / i2q does: class AB pulls to tens of i2q
+LAG_MIN = 5e-9          # s: the bias state's switch-on width and lag are fitted down to this
 LAG2_FALL = 1.6783      # t50 / toff, taken as two equal lags: 1 - (1 + x) exp(-x) = 0.5
 
 
@@ -44,8 +51,18 @@ class FitError(ValueError):
 # Nodes v1, nz, out; vd drives the first stage through the fold pole tf:
 #   v1:  (g1 + s c1) v1 + (v1 - nz)/rz + gm1 vd/(1 + s tf) = i_test
 #   nz:  (nz - v1)/rz + s cc (nz - out) = 0
-#   out: gm2 v1 + (g2 + s (cl + co)) out + s cc (out - nz) = 0
+#   out: gm(s) v1 + (g2 + s (cl + co)) out + s cc (out - nz) = 0
+# with the second stage's gm(s) = gm2 + gm3 kab s tab / (1 + s tab): the driver,
+# and the class-AB load through its gate x = kab v1 s tab / (1 + s tab).  AB_NAMES
+# come from their own runs (fit_coupling, fit_load) and are held in the ac fit;
+# absent, the load is a plain current source (gm3 = 0).
 AC_NAMES = ("gm1", "g1", "c1", "gm2", "g2", "cc", "rz", "co", "tf")
+AB_NAMES = ("gm3", "kab", "tab")
+
+
+def _gm_stage2(p, s):
+    gm3, kab, tab = (p.get(k, 0.0) for k in AB_NAMES)
+    return p["gm2"] + gm3 * kab * s * tab / (1.0 + s * tab)
 
 
 def _ymatrix(p, s, cl):
@@ -57,7 +74,7 @@ def _ymatrix(p, s, cl):
     y[:, 1, 0] = -gz
     y[:, 1, 1] = gz + s * p["cc"]
     y[:, 1, 2] = -s * p["cc"]
-    y[:, 2, 0] = p["gm2"]
+    y[:, 2, 0] = _gm_stage2(p, s)
     y[:, 2, 1] = -s * p["cc"]
     y[:, 2, 2] = p["g2"] + s * (cl + p["co"] + p["cc"])
     return y
@@ -118,13 +135,16 @@ def ac_start(f, h_out, h_o1, z_o1, z_out, cl):
             "rz": rz, "co": co, "tf": 1.0 / (2 * math.pi * 20 * ugb)}
 
 
-def fit_ac(f, h_out, h_o1, z_o1, z_out, cl, rms_max=AC_RMS_MAX, f_max_ugb=AC_F_MAX_UGB):
+def fit_ac(f, h_out, h_o1, z_o1, z_out, cl, rms_max=AC_RMS_MAX, f_max_ugb=AC_F_MAX_UGB,
+           fixed=None):
     """Fit AC_NAMES to the four measured responses of ac_model (least squares,
     log of each ratio model / measured: magnitude and phase), up to f_max_ugb x
-    the measured UGB.  z_out pins gm2 and co apart: with the load on, only
-    about gm2/(cl + co) shows.  Returns (params, rms, worst); FitError if it
-    does not converge or rms exceeds rms_max.
+    the measured UGB, holding the parameters in fixed (the class-AB load's
+    AB_NAMES).  z_out pins gm2 and co apart: with the load on, only about
+    gm2/(cl + co) shows.  Returns (params, rms, worst), params without fixed's;
+    FitError if it does not converge or rms exceeds rms_max.
     """
+    fixed = dict(fixed or {})
     f = np.asarray(f, dtype=float)
     h_out, h_o1, z_o1, z_out = (np.asarray(x, dtype=complex) for x in (h_out, h_o1, z_o1, z_out))
     if not (f.size == h_out.size == h_o1.size == z_o1.size == z_out.size) or f.size < 10:
@@ -136,10 +156,14 @@ def fit_ac(f, h_out, h_o1, z_o1, z_out, cl, rms_max=AC_RMS_MAX, f_max_ugb=AC_F_M
     fs = f[sel]
     meas = [h_out[sel], h_o1[sel], z_o1[sel], z_out[sel]]
     start = ac_start(f, h_out, h_o1, z_o1, z_out, cl)
+    # the start reads gm2 above p1, where the class-AB load adds to it: take off
+    # what it adds at the band's middle (ugb/10)
+    gm_ab = abs(_gm_stage2(dict(fixed, gm2=0.0), np.array([2j * math.pi * ugb / 10]))[0])
+    start["gm2"] = max(start["gm2"] - gm_ab, 0.1 * start["gm2"])
     x0 = np.log([start[n] for n in AC_NAMES])
 
     def resid(x):
-        p = dict(zip(AC_NAMES, np.exp(x)))
+        p = dict(zip(AC_NAMES, np.exp(x)), **fixed)
         r = np.concatenate([np.log(m / d) for m, d in zip(ac_model(p, fs, cl), meas)])
         return np.concatenate([r.real, r.imag])
 
@@ -157,19 +181,116 @@ def fit_ac(f, h_out, h_o1, z_o1, z_out, cl, rms_max=AC_RMS_MAX, f_max_ugb=AC_F_M
 def poles_zero(p, cl):
     """The network's poles (Hz, magnitudes, ascending) and the Miller zero (Hz,
     signed: negative in the left half-plane).  Poles: det(G + s C) = 0 of the
-    three nodes, and the fold pole 1/(2 pi tf).
+    three nodes, with the class-AB load's x as a fourth, less the class-AB
+    doublet's pole (ab_doublet), and the fold pole 1/(2 pi tf).  The zero with
+    the second stage's gm above the doublet, gm2h = gm2 + kab gm3.
     """
-    g = _ymatrix(p, np.array([0.0]), cl)[0].real
-    c = np.array([[p["c1"], 0, 0],
-                  [0, p["cc"], -p["cc"]],
-                  [0, -p["cc"], cl + p["co"] + p["cc"]]], dtype=float)
+    gm3, kab, tab = (p.get(k, 0.0) for k in AB_NAMES)
+    ab = gm3 > 0 and kab > 0 and tab > 0
+    n = 4 if ab else 3
+    g = np.zeros((n, n))
+    c = np.zeros((n, n))
+    g[:3, :3] = _ymatrix(dict(p, gm3=0.0), np.array([0.0]), cl)[0].real
+    c[:3, :3] = [[p["c1"], 0, 0],
+                 [0, p["cc"], -p["cc"]],
+                 [0, -p["cc"], cl + p["co"] + p["cc"]]]
+    if ab:
+        # x: s x - kab s v1 + x / tab = 0; OUT gets gm3 x
+        g[3, 3], c[3, 3], c[3, 0], g[2, 3] = 1.0 / tab, 1.0, -kab, gm3
     s = np.linalg.eigvals(-np.linalg.solve(c, g))
     poles = sorted(abs(v) / (2 * math.pi) for v in s)
+    if ab:
+        f_ab = ab_doublet(p)[0]
+        poles.pop(int(np.argmin([abs(math.log(q / f_ab)) for q in poles])))
     if p["tf"] > 0:
         poles = sorted(poles + [1.0 / (2 * math.pi * p["tf"])])
-    # H_out's numerator: -gm2/rz + s cc (1/rz - gm2), zero at s = gm2/(cc (1 - gm2 rz))
-    z = p["gm2"] / (p["cc"] * (1.0 - p["gm2"] * p["rz"])) / (2 * math.pi)
+    # H_out's numerator: -gm/rz + s cc (1/rz - gm), zero at s = gm/(cc (1 - gm rz))
+    gmh = p["gm2"] + (kab * gm3 if ab else 0.0)
+    z = gmh / (p["cc"] * (1.0 - gmh * p["rz"])) / (2 * math.pi)
     return poles, z
+
+
+def ab_doublet(p):
+    """The class-AB load's pole-zero doublet (Hz, magnitudes): the second
+    stage's gm(s) = gm2 + gm3 kab s tab / (1 + s tab) has its pole at
+    1/(2 pi tab) and its zero at gm2 / (gm2h 2 pi tab), gm2h = gm2 + kab gm3."""
+    gmh = p["gm2"] + p["kab"] * p["gm3"]
+    return 1.0 / (2 * math.pi * p["tab"]), p["gm2"] / (gmh * 2 * math.pi * p["tab"])
+
+
+# ---- the class-AB load: PG's coupling to O1, and the load against its gate ----
+def coupling(f, kab, tab):
+    """PG / O1 of the model: kab s tab / (1 + s tab)."""
+    s = 2j * math.pi * np.asarray(f, dtype=float)
+    return kab * s * tab / (1.0 + s * tab)
+
+
+def fit_coupling(f, h, f_max, rms_max=COUPLING_RMS_MAX):
+    """Fit kab, tab of coupling to a measured PG / O1, up to f_max, where its
+    magnitude is above COUPLING_FLOOR of its largest (below, the replica's own
+    small paths show, which the model leaves out).  Least squares on the log of
+    the ratio, magnitude and phase.  Returns (kab, tab, rms)."""
+    f, h = np.asarray(f, dtype=float), np.asarray(h, dtype=complex)
+    if f.size != h.size or f.size < 10:
+        raise FitError("coupling: the response and its frequencies differ or are too short")
+    sel = (f <= f_max) & (np.abs(h) > COUPLING_FLOOR * np.max(np.abs(h[f <= f_max])))
+    if sel.sum() < 10:
+        raise FitError("coupling: %d frequencies in the fit band" % int(sel.sum()))
+    fs, hs = f[sel], h[sel]
+    k0 = float(np.abs(hs[-1]))
+    half = np.nonzero(np.abs(hs) >= k0 / math.sqrt(2))[0]
+    t0 = 1.0 / (2 * math.pi * fs[half[0]]) if half.size else 1.0 / (2 * math.pi * fs[0])
+
+    def resid(x):
+        r = np.log(coupling(fs, math.exp(x[0]), math.exp(x[1])) / hs)
+        return np.concatenate([r.real, r.imag])
+
+    with np.errstate(all="ignore"):
+        sol = least_squares(resid, np.log([k0, t0]), method="lm", xtol=1e-12, ftol=1e-12,
+                            max_nfev=2000)
+    if not sol.success or not np.all(np.isfinite(sol.fun)):
+        raise FitError("coupling fit did not converge: %s" % sol.message)
+    rms = float(np.sqrt(np.mean(sol.fun ** 2)))
+    if rms > rms_max:
+        raise FitError("coupling fit residual %.3g rms, above its bound %.3g" % (rms, rms_max))
+    kab, tab = (float(v) for v in np.exp(sol.x))
+    if not 0 < kab < 1:
+        raise FitError("coupling: kab %.4g is not between 0 and 1" % kab)
+    return kab, tab, rms
+
+
+def fit_load(vsg, i, i_q, vsg_q, rms_max=LOAD_RMS_MAX):
+    """Fit the load's current against its source-gate voltage vsg with
+    driver_curve (slope s3), where i/i_q lies in LOAD_SPAN; i_q is its current
+    at the quiescent vsg_q.  Returns (s3, gm_i, rms): gm_i, the fitted curve's
+    d ln i / d vsg at vsg_q (so gm3 = gm_i i2q)."""
+    vsg, i = np.asarray(vsg, dtype=float), np.asarray(i, dtype=float)
+    order = np.argsort(vsg)
+    vsg, i = vsg[order], i[order]
+    sel = (i > LOAD_SPAN[0] * i_q) & (i < LOAD_SPAN[1] * i_q)
+    if sel.sum() < 10:
+        raise FitError("load: %d points of the sweep in its span" % int(sel.sum()))
+    vs, ls = vsg[sel], np.log(i[sel])
+
+    def resid(x):
+        s3, vth, lis = x
+        return np.log(driver_curve(vs, s3, vth, math.exp(lis))) - ls
+
+    x0 = [0.04, vsg_q - 0.1, math.log(i_q)]
+    with np.errstate(all="ignore"):
+        sol = least_squares(resid, x0, bounds=([5e-3, -1.0, math.log(i_q) - 20],
+                                               [0.2, 2.0, math.log(i_q) + 20]),
+                            x_scale=[0.01, 0.05, 1.0], xtol=1e-12, ftol=1e-12, max_nfev=4000)
+    if not sol.success or not np.all(np.isfinite(sol.fun)):
+        raise FitError("load fit did not converge: %s" % sol.message)
+    rms = float(np.sqrt(np.mean(sol.fun ** 2)))
+    if rms > rms_max:
+        raise FitError("load fit residual %.3g rms (ln), above its bound %.3g" % (rms, rms_max))
+    s3, vth = float(sol.x[0]), float(sol.x[1])
+    z = (vsg_q - vth) / (2.0 * s3)
+    sig = 1.0 / (1.0 + math.exp(-z))
+    gm_i = 2.0 * sig / (2.0 * s3 * float(softplus(z)))
+    return s3, gm_i, rms
 
 
 def precharge_r(z_pre, z_free):
@@ -253,6 +374,88 @@ def fit_bias_state(t, n, rms_max=LAG_RMS_MAX):
         raise FitError("bias state fit residual %.3g rms, above its bound %.3g" % (rms, rms_max))
     td, tw, tb = (float(v) for v in np.exp(sol.x))
     return td, tw, tb, rms
+
+
+def core_start(t, n, hold=0.1e-6):
+    """The first time a normalised supply current n(t) (t from EN) passes 0.5
+    and stays above it for hold: the bias generator's switch-on, which the
+    transient currents of the start (kick, precharge) only add to."""
+    t, n = np.asarray(t, dtype=float), np.asarray(n, dtype=float)
+    up = n >= 0.5
+    for k in np.nonzero(up[1:] & ~up[:-1])[0] + 1:
+        stay = (t >= t[k]) & (t <= t[k] + hold)
+        if np.all(up[stay]) and t[k] + hold <= t[-1]:
+            a = (0.5 - n[k - 1]) / (n[k] - n[k - 1])
+            return float(t[k - 1] + a * (t[k] - t[k - 1]))
+    raise FitError("the core's current never stays above half its final value")
+
+
+def load_shape(x, s3, gm_i3):
+    """The class-AB load's current over its value at x = 0, with its gate x
+    above its settled level: (ln(1 + e^z) / L)^2, z = -x/(2 s3) + y, (L, y) =
+    driver_shape(gm_i3, 1, s3); and its derivative in x."""
+    big_l, y = driver_shape(gm_i3, 1.0, s3)
+    z = -np.asarray(x, dtype=float) / (2.0 * s3) + y
+    sp = softplus(z)
+    sig = 1.0 / (1.0 + np.exp(-z))
+    return (sp / big_l) ** 2, -sp * sig / (s3 * big_l ** 2)
+
+
+def load_wake(t, v1, td, tw, tb, cpg, irep, kab, vsg3, s3, gm_i3, n_grid=4000):
+    """The class-AB load's current after EN with AB low, over its final value,
+    as kavs_amp.va has it: b (bias_state_step) times load_shape at x, where
+    x = V(PG) less its settled level starts at vsg3 (PG parked at VDD) and
+    follows  dx/dt = kab dv1/dt - b irep (1 - F(x)) / cpg:  PG tied to the
+    replica's gate pd, both pulled down by its sink, b irep, and up by the
+    replica itself, b irep F(x) (the load's shape at an eighth of its size);
+    v1 (on t) couples in through kab.  Implicit Euler on a fine grid."""
+    t = np.asarray(t, dtype=float)
+    tg = np.linspace(0.0, max(float(t.max()), 1e-12), n_grid)
+    b = bias_state_step(tg, td, tw, tb, n_grid=n_grid)
+    vg = np.interp(tg, t, np.asarray(v1, dtype=float))
+    dt = tg[1] - tg[0]
+    x = np.empty_like(tg)
+    x[0] = vsg3
+    for k in range(1, tg.size):
+        a = b[k] * irep * dt / cpg
+        xp = x[k - 1] + kab * (vg[k] - vg[k - 1])
+        xk = xp
+        for _ in range(4):       # Newton on xk - xp + a (1 - F(xk)) = 0
+            f, df = load_shape(xk, s3, gm_i3)
+            xk = xk - (xk - xp + a * (1.0 - f)) / (1.0 - a * df)
+        x[k] = xk
+    return np.interp(np.maximum(t, 0.0), tg, b * load_shape(x, s3, gm_i3)[0])
+
+
+def fit_load_wake(t, n, v1, td, irep, kab, vsg3, s3, gm_i3, rms_max=LAG_RMS_MAX):
+    """Fit tw, tb of the bias state and cpg of load_wake, td given, to the
+    load's normalised current n(t) after EN, v1 O1's voltage on t.  Returns
+    (tw, tb, cpg, rms)."""
+    t, n = np.asarray(t, dtype=float), np.asarray(n, dtype=float)
+    if t.size < 10 or not np.all(np.isfinite(n)):
+        raise FitError("load wake: too few or non-finite samples")
+    k = np.nonzero(n >= 0.5)[0]
+    if k.size == 0:
+        raise FitError("the load's current never reaches half its final value")
+    t50 = float(t[k[0]])
+    if not t50 > td:
+        raise FitError("the load turns on (%.3g s) before the bias (%.3g s)" % (t50, td))
+    x0 = np.log([0.3 * td, 0.3 * td, irep * (t50 - td) / vsg3])
+    lo = np.log([LAG_MIN, LAG_MIN, 1e-15])
+    hi = np.log([10 * t50, 10 * t50, 1e-9])
+
+    def resid(x):
+        return load_wake(t, v1, td, *np.exp(x), irep, kab, vsg3, s3, gm_i3, n_grid=2000) - n
+
+    sol = least_squares(resid, np.clip(x0, lo + 1e-6, hi - 1e-6), bounds=(lo, hi),
+                        xtol=1e-8, ftol=1e-8, max_nfev=400)
+    if not sol.success:
+        raise FitError("load wake fit did not converge: %s" % sol.message)
+    rms = float(np.sqrt(np.mean(sol.fun ** 2)))
+    if rms > rms_max:
+        raise FitError("load wake fit residual %.3g rms, above its bound %.3g" % (rms, rms_max))
+    tw, tb, cpg = (float(v) for v in np.exp(sol.x))
+    return tw, tb, cpg, rms
 
 
 def fall_toff(t, n, t_edge):

@@ -3,7 +3,7 @@
 //------------------------------------------------------------------------------
 // A two-stage Miller amplifier in state equations, for OpenVAF (continuous
 // time only: ddt and plain state equations, no cross, timer or transition).
-// Ports as the macro's, plus BIAS_OK.  Every parameter above the model
+// Ports as the macro's, BIAS_OK and AB included.  Every parameter above the model
 // constants is fitted per corner by model/fit.py from transistor runs
 // (model/bench.py, model/params/CORNER.json); the defaults are round figures
 // near typical, for a run without a fit, not a corner's.
@@ -14,28 +14,45 @@
 //                 fading near the ends of v1's range (vt1n, k1n; vt1p, k1p)
 //   node v1       g1, c1; PRE pulls it to b v1pre through rpre; asleep to VSS
 //   Miller        rz in series with cc from v1 to OUT
-//   second stage  driver from weak (slope s2) to strong inversion, gm2 at v1q,
-//                 load b i2q, both softly limited near the rails (vtn, kn; vtp, kp),
-//                 output conductance g2
-//   supply        ioff asleep, b icore awake, from VDD to VSS; the load's from VDD
+//   second stage  driver from weak (slope s2) to strong inversion, gm2 at v1q;
+//                 class-AB load b i2q F(x), its gate PG coupled to v1; both devices
+//                 softly limited near the rails (vtn, kn; vtp, kp), output
+//                 conductance g2
+//   class-AB gate x, PG above its settled level (the replica's gate pd at b = 1):
+//                 dx/dt = kab dv1/dt - x / tab           awake, AB high: PG follows
+//                         v1 by kab above 1/(2 pi tab), held at DC by the resistor to pd
+//                 dx/dt = kab dv1/dt - b irep (1 - F(x)) / cpg   awake, AB low: PG
+//                         tied to pd, pulled down by the replica's sink b irep and up
+//                         by the replica, b irep F(x), through their capacitance cpg
+//                 x -> vsg3 within tpark asleep (PG parked at VDD: the load off)
+//                 F(x) = (ln(1 + e^z3) / L3)^2, z3 = -x/(2 s3) + y3: the load's
+//                 current over b i2q, from weak (slope s3) to strong inversion, with
+//                 F(0) = 1 and -dF/dx = gm3 / i2q at x = 0
+//   supply        ioff asleep, b icore awake, from VDD to VSS; the load's, and the
+//                 replica's: b irep with AB high, b irep F(x) with PG tied to pd
+//   BIAS_OK       high while awake with b above bok and the start-up clock above cok
 //
-// Small signal at b = 1, OUT at mid-supply:
-//   H(s) = gm1 gm2 / (g1 g2) (1 - s cc (1/gm2 - rz)) / ((1 + s tf) D(s)),
-//   with p1 ~ g1 g2 / (gm2 cc), p2 ~ gm2 / (CL + co + c1 (1 + CL/cc)),
-//   the Miller zero at 1 / (cc (1/gm2 - rz)) (left half-plane for rz > 1/gm2)
-//   and a third pole near 1 / (rz c1).
+// Small signal at b = 1, OUT at mid-supply, AB high: the second stage's
+// transconductance is gm2 + gm3 kab s tab / (1 + s tab), gm2 at DC and
+// gm2h = gm2 + kab gm3 above 1/(2 pi tab), which lies far below the UGB:
+//   H(s) = gm1 gm2 / (g1 g2) (1 - s cc (1/gm2h - rz)) / ((1 + s tf) D(s)),
+//   with p1 ~ g1 g2 / (gm2 cc), p2 ~ gm2h / (CL + co + c1 (1 + CL/cc)),
+//   the Miller zero at 1 / (cc (1/gm2h - rz)) (left half-plane for rz > 1/gm2h),
+//   a third pole near 1 / (rz c1) and the class-AB doublet: a pole near
+//   1/(2 pi tab) and a zero at gm2 / (gm2h 2 pi tab).
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module kavs_amp(VDD, VSS, IBIAS, INP, INN, OUT, EN, PRE, BIAS_OK);
-    inout VDD, VSS, IBIAS, INP, INN, OUT, EN, PRE, BIAS_OK;
-    electrical VDD, VSS, IBIAS, INP, INN, OUT, EN, PRE, BIAS_OK;
+module kavs_amp(VDD, VSS, IBIAS, INP, INN, OUT, EN, PRE, AB, BIAS_OK);
+    inout VDD, VSS, IBIAS, INP, INN, OUT, EN, PRE, AB, BIAS_OK;
+    electrical VDD, VSS, IBIAS, INP, INN, OUT, EN, PRE, AB, BIAS_OK;
     electrical v1;      // first-stage output node (the macro's O1)
     electrical nz;      // between rz and cc
     electrical nf;      // fold path: first-stage current, 1 V per rn amps
     electrical nc;      // start-up clock, 0 asleep, towards 1 after EN (dimensionless)
     electrical nb;      // bias state b (dimensionless)
+    electrical nx;      // class-AB gate x = V(PG) - V(pd), volts
 
     // ---- first stage ----
     parameter real gm1   = 48e-6   from (0:inf);   // S: input pair, at b = 1
@@ -62,8 +79,16 @@ module kavs_amp(VDD, VSS, IBIAS, INP, INN, OUT, EN, PRE, BIAS_OK);
     parameter real kn    = 1.0     from [0:inf);   // ... and knee (the knee sits near vtn ln kn)
     parameter real vtp   = 0.03    from (0:inf);   // V: load's soft limit below VDD: slope ...
     parameter real kp    = 1.0     from [0:inf);   // ... and knee
+    // ---- class-AB load ----
+    parameter real gm3   = 110e-6  from (0:inf);   // S: load, d i / d(-x) at b = 1 and x = 0
+    parameter real s3    = 0.028   from (0:inf);   // V: load's weak-inversion slope, n UT
+    parameter real kab   = 0.85    from [0:1];     // PG's share of v1's swing above 1/(2 pi tab)
+    parameter real tab   = 1.8e-6  from (0:inf);   // s: PG's hold to pd (resistor and PG's capacitance)
+    parameter real vsg3  = 0.43    from [0:inf);   // V: x asleep, PG at VDD (the replica's VSG)
+    parameter real cpg   = 1.0e-12 from (0:inf);   // F: PG and pd while tied, that the replica's sink pulls
     // ---- supply ----
-    parameter real icore = 12e-6   from [0:inf);   // A: awake, from VDD, all but the second stage's load, at b = 1
+    parameter real icore = 12e-6   from [0:inf);   // A: awake, from VDD, all but the second stage, at b = 1
+    parameter real irep  = 1e-6    from [0:inf);   // A: the load's replica (PG's DC level), at b = 1
     parameter real ioff  = 10e-9   from [0:inf);   // A: asleep, from VDD (the worst sleeping state)
     // ---- bias input, wake-up and precharge ----
     parameter real rib   = 0.8e6   from (0:inf);   // ohm: IBIAS awake, V(IBIAS) / I(IBIAS)
@@ -75,7 +100,8 @@ module kavs_amp(VDD, VSS, IBIAS, INP, INN, OUT, EN, PRE, BIAS_OK);
     parameter real v1pre = 0.42;                   // V: precharge value of v1 (the replica VPRE)
     parameter real rpre  = 0.2e6   from (0:inf);   // ohm: PRE's path from v1 to its precharge value
     // ---- BIAS_OK ----
-    parameter real bok   = 0.5     from (0:1);     // high above this bias state (the flag's trip)
+    parameter real bok   = 0.5     from (0:1);     // high above this bias state (the flag's trip) ...
+    parameter real cok   = 0.3     from [0:1);     // ... and this start-up clock (the flag's own delay)
     // ---- model constants: logic thresholds and switches, not circuit figures ----
     parameter real vlog  = 0.02    from (0:inf);   // V: width of the EN and PRE thresholds at VDD/2
     parameter real rpark = 1e3     from (0:inf);   // ohm: sleep parking of v1 and IBIAS
@@ -84,9 +110,10 @@ module kavs_amp(VDD, VSS, IBIAS, INP, INN, OUT, EN, PRE, BIAS_OK);
     parameter real rn    = 1e6     from (0:inf);   // ohm: scale of the fold-path node nf
     parameter real tsc   = 1e-7    from (0:inf);   // s: scale of the bias-state nodes' equations
     parameter real gleak = 1e-12   from [0:inf);   // S: v1 and OUT to VSS, so that neither floats asleep
+    parameter real tpark = 10e-9   from (0:inf);   // s: x's parking asleep (PG pulled to VDD)
 
-    real vdd, s_en, s_pre, u, tc, c0, wc, tl, b, vd, i1, e1n, e1p, vo, lam, en, ep, i_ld, i_drv;
-    real r2, l2, y2, is2, z2, sp2;
+    real vdd, s_en, s_pre, s_ab, u, tc, c0, wc, tl, b, vd, i1, e1n, e1p, vo, lam, en, ep, i_ld, i_drv;
+    real r2, l2, y2, is2, z2, sp2, r3, l3, y3, z3, sp3, f3;
     integer k;
 
     analog begin
@@ -95,6 +122,7 @@ module kavs_amp(VDD, VSS, IBIAS, INP, INN, OUT, EN, PRE, BIAS_OK);
         // ---- logic inputs: smooth thresholds at mid-supply ----
         s_en  = 0.5 * (1.0 + tanh((V(EN, VSS)  - 0.5 * vdd) / vlog));
         s_pre = 0.5 * (1.0 + tanh((V(PRE, VSS) - 0.5 * vdd) / vlog));
+        s_ab  = 0.5 * (1.0 + tanh((V(AB, VSS)  - 0.5 * vdd) / vlog));
 
         // ---- bias input: a resistor to VSS awake, the parking switch asleep ----
         I(IBIAS, VSS) <+ V(IBIAS, VSS) * (s_en / rib + (1.0 - s_en) / rpark);
@@ -159,15 +187,36 @@ module kavs_amp(VDD, VSS, IBIAS, INP, INN, OUT, EN, PRE, BIAS_OK);
         else
             sp2 = ln(1.0 + exp(z2));
 
-        // load: current source; g2 shared equally by driver and load (Early slope
-        // lam each, about mid-supply); near a rail each device's current falls by
+        // ---- class-AB load: F(x) = (ln(1 + e^z3) / L3)^2, z3 = -x/(2 s3) + y3, the
+        // driver's shape in the load's own slope: F(0) = 1, -dF/dx = gm3/i2q there ----
+        r3 = min(s3 * gm3 / i2q, 0.999);
+        l3 = 1.0 / r3;
+        for (k = 0; k < 40; k = k + 1)
+            l3 = l3 - ((1.0 - exp(-l3)) - r3 * l3) / (exp(-l3) - r3);
+        y3 = ln(exp(l3) - 1.0);
+        z3 = -V(nx) / (2.0 * s3) + y3;
+        if (z3 > 0.0)
+            sp3 = z3 + ln(1.0 + exp(-z3));
+        else
+            sp3 = ln(1.0 + exp(z3));
+        f3 = (sp3 / l3) * (sp3 / l3);
+
+        // ---- its gate x, coupled from v1 by kab: held through tab (AB high),
+        // tied to the replica (AB low), parked at vsg3 (asleep) ----
+        I(nx) <+ tsc * (ddt(V(nx)) - kab * ddt(V(v1, VSS)));
+        I(nx) <+ tsc * s_en * (s_ab * V(nx) / tab + (1.0 - s_ab) * b * irep * (1.0 - f3) / cpg);
+        I(nx) <+ tsc * (1.0 - s_en) * (V(nx) - vsg3) / tpark;
+
+        // g2 shared equally by driver and load (Early slope lam each, about
+        // mid-supply); near a rail each device's current falls by
         // (1 - e^(-v/vt)) / (1 + k e^(-v/vt)), v its voltage: 0 at the rail, the
         // weak-inversion drain factor for k = 0
         vo    = V(OUT, VSS);
         lam   = g2 / (2.0 * i2q);
         en    = limexp(-vo / vtn);
         ep    = limexp(-(vdd - vo) / vtp);
-        i_ld  = b * i2q * (1.0 - ep) / (1.0 + kp * ep) * (1.0 - lam * (vo - 0.5 * vdd));
+        i_ld  = b * i2q * f3 * (1.0 - ep) / (1.0 + kp * ep)
+                * (1.0 - lam * (vo - 0.5 * vdd));
         i_drv = b * is2 * sp2 * sp2 * (1.0 - en) / (1.0 + kn * en) * (1.0 + lam * (vo - 0.5 * vdd));
         I(VDD, OUT) <+ i_ld;
         I(OUT, VSS) <+ i_drv;
@@ -175,11 +224,13 @@ module kavs_amp(VDD, VSS, IBIAS, INP, INN, OUT, EN, PRE, BIAS_OK);
         I(OUT, VSS) <+ gleak * vo;
 
         // ---- supply: asleep its sleep current; awake the bias generator, first
-        // stage and power-down network, with the bias ----
-        I(VDD, VSS) <+ (1.0 - s_en) * ioff + b * icore;
+        // stage, power-down network and the load's replica, with the bias ----
+        I(VDD, VSS) <+ (1.0 - s_en) * ioff + b * (icore + irep * (s_ab + (1.0 - s_ab) * f3));
 
-        // ---- BIAS_OK: high while awake with the bias state up ----
+        // ---- BIAS_OK: high while awake with the bias state up, the start-up
+        // clock past the flag's own delay ----
         I(BIAS_OK, VSS) <+ (V(BIAS_OK, VSS)
-                            - vdd * s_en * 0.5 * (1.0 + tanh((b - bok) / wok))) / rok;
+                            - vdd * s_en * 0.5 * (1.0 + tanh((b - bok) / wok))
+                                         * 0.5 * (1.0 + tanh((V(nc) - cok) / wok))) / rok;
     end
 endmodule

@@ -135,40 +135,40 @@ VHS hls 0 PWL(0 0 {t_es} 0 {t_es+1n} {vdd})
 
 * --- thirteen buffers: the model, INP behind 10 kohm and 20 fF (kavs_src of
 * tb/drive.inc, written out: no kit device in this deck), INN on OUT, 5 pF,
-* BIAS_OK into a flop's 2 fF ---
-.subckt buf vdd ctl inp out en pre ok
+* AB from its sequencer's READY (class A until READY), BIAS_OK into a flop's 2 fF ---
+.subckt buf vdd ctl inp out en pre ab ok
 GIB vdd ib ctl 0 1u                 ; the switched 1 uA bias input
 RS  inp inpx 10k                    ; the source's Thevenin resistance, as kavs_src
 CWI inpx 0 20f                      ; estimate: 200 um of route, as kavs_src
-NA  vdd 0 ib inpx out out en pre ok kavs_amp_fit
+NA  vdd 0 ib inpx out out en pre ab ok kavs_amp_fit
 CL  out 0 5p                        ; the specification's load
 CF  ok 0 2f                         ; a flop's input
 .ends buf
-X1  vdd ibon  vin o1  en1  pre1  ok1  buf
+X1  vdd ibon  vin o1  en1  pre1 rdy1 ok1 buf
 S1  o1  0   0 hla hold
-X2  vdd ibon  vin o2  en2  pre2  ok2  buf
+X2  vdd ibon  vin o2  en2  pre2 rdy2 ok2 buf
 S2  o2  vdd 0 hla hold
-X3  vdd ibon  vin o3  en3  pre3  ok3  buf
+X3  vdd ibon  vin o3  en3  pre3 rdy3 ok3 buf
 S3  o3  0   0 hlb hold
-X4  vdd ibon  vin o4  en4  pre4  ok4  buf
+X4  vdd ibon  vin o4  en4  pre4 rdy4 ok4 buf
 S4  o4  vdd 0 hlb hold
-X5  vdd ibon  vin o5  en5  pre5  ok5  buf
+X5  vdd ibon  vin o5  en5  pre5 rdy5 ok5 buf
 S5  o5  0   0 hlm hold
-X6  vdd ibon  vin o6  en6  pre6  ok6  buf
+X6  vdd ibon  vin o6  en6  pre6 rdy6 ok6 buf
 S6  o6  vdd 0 hlm hold
-X7  vdd iboff vin o7  en7  pre7  ok7  buf
+X7  vdd iboff vin o7  en7  pre7 rdy7 ok7 buf
 S7  o7  0   0 hla hold
-X8  vdd ibl   vin o8  en8  pre8  ok8  buf
+X8  vdd ibl   vin o8  en8  pre8 rdy8 ok8 buf
 S8  o8  0   0 hla hold
-X9  vdd ibon  vin o9  en9  pre9  ok9  buf
+X9  vdd ibon  vin o9  en9  pre9 rdy9 ok9 buf
 S9  o9  vdd 0 hla hold
-X10 vdd ibon  vin o10 en10 pre10 ok10 buf
+X10 vdd ibon  vin o10 en10 pre10 rdy10 ok10 buf
 S10 o10 0   0 hla hold
-X11 vdd ibon  vin o11 en11 pre11 ok11 buf
+X11 vdd ibon  vin o11 en11 pre11 rdy11 ok11 buf
 S11 o11 0   0 hla hold
-X12 vdd ibon  vin o12 en12 pre12 ok12 buf
+X12 vdd ibon  vin o12 en12 pre12 rdy12 ok12 buf
 S12 o12 0   0 hls hold
-X13 vdd ibon  vin o13 en13 pre13 ok13 buf
+X13 vdd ibon  vin o13 en13 pre13 rdy13 ok13 buf
 S13 o13 vdd 0 hls hold
 
 .control

@@ -166,3 +166,78 @@ def test_fit_swing_recovers_its_limits():
     assert rms < 1e-3
     for k in true:
         assert _rel(got[k], true[k]) < 0.01
+
+
+# ---- the class-AB load ----
+def test_fit_ac_holds_the_class_ab_load():
+    d = _json("model_twopole_ab.json")
+    f = np.array(d["f"])
+    meas = [_c(d, k) for k in ("h_out", "h_o1", "z_o1", "z_out")]
+    p = dict(d["params"], c1=0.0, tf=0.0, **d["ab"])
+    for m, x in zip(fit.ac_model(p, f, d["cl"]), meas):
+        assert np.max(np.abs(m / x - 1)) < 1e-9
+    par, rms, _ = fit.fit_ac(f, *meas, d["cl"], fixed=d["ab"])
+    assert rms < 1e-6
+    for k in ("gm1", "g1", "gm2", "g2", "cc", "rz"):
+        assert _rel(par[k], d["params"][k]) < 1e-3, k
+    # without the load's path the same responses cannot be followed
+    with pytest.raises(fit.FitError):
+        fit.fit_ac(f, *meas, d["cl"], rms_max=0.01)
+
+
+def test_poles_zero_with_the_class_ab_load():
+    d = _json("model_twopole_ab.json")
+    p = dict(d["params"], c1=1e-15, tf=0.0, **d["ab"])
+    poles, zero = fit.poles_zero(p, d["cl"])
+    plain, _ = fit.poles_zero(dict(p, gm3=0.0), d["cl"])
+    assert len(poles) == len(plain)                 # the doublet's pole is left out
+    assert poles[0] < 1e3 and poles[1] > 1e6
+    gmh = p["gm2"] + p["kab"] * p["gm3"]
+    assert math.isclose(zero, gmh / (p["cc"] * (1 - gmh * p["rz"])) / (2 * math.pi), rel_tol=1e-12)
+    fp, fz = fit.ab_doublet(p)
+    assert math.isclose(fp, 1 / (2 * math.pi * p["tab"]), rel_tol=1e-12)
+    assert math.isclose(fz, fp * p["gm2"] / gmh, rel_tol=1e-12)
+
+
+def test_fit_coupling_recovers_kab_tab():
+    d = _json("model_coupling.json")
+    kab, tab, rms = fit.fit_coupling(np.array(d["f"]), _c(d, "h"), 1e7)
+    assert rms < 1e-6
+    assert _rel(kab, d["kab"]) < 1e-3 and _rel(tab, d["tab"]) < 1e-3
+
+
+def test_fit_coupling_refuses_another_shape():
+    d = _json("model_coupling.json")
+    f = np.array(d["f"])
+    with pytest.raises(fit.FitError):
+        fit.fit_coupling(f, _c(d, "h") / (1 + 1j * f / 2e4), 1e7)     # a pole more
+
+
+def test_fit_load_recovers_its_slope():
+    d = _json("model_load.json")
+    s3, gm_i, rms = fit.fit_load(np.array(d["vsg"]), np.array(d["i"]), d["i_q"], d["vsg_q"])
+    assert rms < 1e-6
+    assert _rel(s3, d["s3"]) < 0.01 and _rel(gm_i, d["gm_i"]) < 0.01
+    # the model's shape at the fitted slope meets the load's current and gm/I
+    f, df = fit.load_shape(np.array([0.0]), s3, gm_i)
+    assert math.isclose(float(f[0]), 1.0, rel_tol=1e-9)
+    assert _rel(float(-df[0]), gm_i) < 1e-6
+
+
+def test_core_start():
+    t = np.linspace(0, 2e-6, 2001)
+    n = np.where(t < 0.3e-6, 0.0, 1.0)
+    n[100] = 0.9                        # a spike at 0.1 us that does not stay
+    assert abs(fit.core_start(t, n) - 0.2995e-6) < 2e-9
+    with pytest.raises(fit.FitError):
+        fit.core_start(t, np.zeros_like(t))
+
+
+def test_fit_load_wake_recovers_cpg():
+    d = _json("model_load_wake.json")
+    t, n, v1 = (np.array(d[k]) for k in ("t", "n", "v1"))
+    tw, tb, cpg, rms = fit.fit_load_wake(t, n, v1, d["td"], d["irep"], d["kab"], d["vsg3"],
+                                         d["s3"], d["gm_i"])
+    assert rms < 0.01
+    assert _rel(cpg, d["cpg"]) < 0.03
+    assert _rel(tb, d["tb"]) < 0.1
