@@ -5,7 +5,8 @@
 
 At one corner (signoff's $SIGNOFF_* environment): simulates the transistors
 ($SIGNOFF_HEADER, $SIGNOFF_NETLIST and kavs_amp from cir/kavs_amp.spice) in
-four decks (model/decks.py: ac with the fit's probes, swing, step, wake),
+four decks (model/decks.py: ac with the fit's probes, among them PG over O1
+and the class-AB load against its gate, swing, step, wake),
 fits every parameter of model/kavs_amp.va to them (model/fit.py), simulates
 the model (build/model/kavs_amp.osdi, from `make model`) in the same decks
 and in a 1 kHz duty cycle, writes params.json, and prints "name = number"
@@ -367,7 +368,11 @@ def fit_all(tr, vdd):
     sw, sw_rms = fit.fit_swing(levels, gains, vdd, dict(par, i2q=i_cs))
     par.update(sw)
     fp = fit.rail_factor(vdd - VCM, sw["vtp"], sw["kp"])[0]
-    par["i2q"] = i_cs / fp + 0.5 * par["g2"] * (VCM - 0.5 * vdd)
+    # i_cs = i2q fp e^(-lam (VCM - vdd/2)), lam = g2 / (2 i2q): a few fixed-point steps
+    par["i2q"] = i_cs / fp
+    for _ in range(8):
+        lam = par["g2"] / (2.0 * par["i2q"])
+        par["i2q"] = i_cs / (fp * math.exp(-lam * (VCM - 0.5 * vdd)))
     say("swing fit: vtn %.4g V, kn %.4g, vtp %.4g V, kp %.4g, rms %.3g dB"
         % (sw["vtn"], sw["kn"], sw["vtp"], sw["kp"], sw_rms))
 

@@ -8,7 +8,10 @@ macro's place: "tr", the transistors (the run's header and netlist, and
 kavs_amp from cir/kavs_amp.spice), or "model", the Verilog-A model with its
 fitted .model card.  The fixtures around the macro are the same for both,
 from tb/ibias.inc and tb/drive.inc.  Every deck: 5 pF on OUT, 0.3 V input
-common mode, `set num_threads=1`, gear and reltol 1e-4.
+common mode, `set num_threads=1`, gear and reltol 1e-4.  AB (the class-AB
+enable) is tied to EN where the macro is simply awake (ac, step, swing) and
+rises at READY's latest where the decks stand in for the sequencer (wake,
+duty): until then the stage works in class A, as the sequencer has it.
 
 Open-loop decks hold OUT with a DC servo on INN: an integrator of 1 nS into
 1 F, leaky through 1 Tohm, so its DC gain is 1000 (OUT within a microvolt
@@ -47,8 +50,8 @@ STEP_T1, STEP_T2, STEP_TSTOP = 1e-6, 6e-6, 11e-6
 # N_RDY edges of the 2 MHz clock, the first of them at most a period after
 # that rise; 1.1 + 7 x 0.5 = 4.6 us with N_PRE = 2, N_RDY = 3.  Plus 1 us for
 # the SAR array to sample OUT (two cycles of the 2 MHz clock).  PRE falls 2 us
-# after EN, as in the wake deck.  The 1 uA bias input is on while EN is high
-# and counts in the average ----
+# after EN, as in the wake deck; AB rises at READY's latest and falls with EN.
+# The 1 uA bias input is on while EN is high and counts in the average ----
 SEQ_RTL = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
                        "rtl", "kavs_seq.sv")
 TCLK, T_OK_MAX = 500e-9, 1.1e-6

@@ -23,10 +23,11 @@ __all__ = [
     "core_start", "load_shape", "load_wake", "fit_load_wake",
 ]
 
-# ---- bounds on the residuals: a fit above them fails the bench.  The five
-# corners' fits sit below 40% of each (ac 0.011 to 0.019, bias state
-# 0.005 to 0.010, swing 0.7 to 1.2 dB, driver 0.009 to 0.012, rails 0.026 to
-# 0.038) ----
+# ---- bounds on the residuals: a fit above them fails the bench.  In the
+# model bench's signoff sim runs at the five corners on the class-AB
+# prototype (issue 11): ac 0.016 to 0.021, the load's wake 0.004 to 0.011 and
+# 0.086 at ss, -40 C (LAG_RMS_MAX), swing 0.9 to 1.3 dB, driver 0.010 to 0.033,
+# rails 0.026 to 0.038, PG's coupling 0.0006 to 0.034, the load 0.009 to 0.031 ----
 AC_RMS_MAX = 0.05       # rms of log(H_model / H_tr), the four responses to F_MAX_UGB x UGB
 AC_F_MAX_UGB = 5.0      # fit band: up to 5 x the transistors' UGB (above it, poles the model lacks)
 LAG_RMS_MAX = 0.15      # rms of the bias state's normalised step, 0..1
@@ -34,7 +35,7 @@ SWING_RMS_MAX_DB = 3.0  # rms of the gain drop near the rails, dB
 DRV_RMS_MAX = 0.15      # rms of ln(i_model / i_tr) over the driver's sweep
 RAIL_RMS_MAX = 0.1      # rms of a rail factor's fit, as a share of the full current
 COUPLING_RMS_MAX = 0.05  # rms of log(PG/O1 model / measured), where |PG/O1| > COUPLING_FLOOR kab
-COUPLING_FLOOR = 0.01   # the coupling is fitted where it is above this share of its plateau
+COUPLING_FLOOR = 0.1    # the coupling is fitted where it is above this share of its plateau
 LOAD_RMS_MAX = 0.15     # rms of ln(i_model / i_tr) over the load's sweep
 
 DRV_SPAN = (1.0 / 300.0, 2.0)   # the driver is fitted where i_drv / i2q lies in this span
@@ -580,8 +581,8 @@ def swing_gain(vo, vdd, p):
     """The model's open-loop gain (V/V) with OUT held at vo (DC servo), b = 1,
     from its parameters p (a dict as kavs_amp.va names them).
 
-    Second stage: the load i2q fp(vdd - vo) (1 - lam (vo - vdd/2)) against
-    the driver, whose curve fn(vo) (1 + lam (vo - vdd/2)) must carry it;
+    Second stage: the load i2q fp(vdd - vo) e^(-lam (vo - vdd/2)) against
+    the driver, whose curve fn(vo) e^(lam (vo - vdd/2)) must carry it;
     lam = g2/(2 i2q), fn and fp rail factors.  That sets v1 and the driver's
     slope gm2_eff; g_out = d(i_drv - i_ld)/d vo.  First stage at that v1: its
     halves of i1max/2 fade by the rail factors of v1's range, so that
@@ -593,11 +594,12 @@ def swing_gain(vo, vdd, p):
     big_l, y2 = driver_shape(p["gm2"], p["i2q"], p["s2"])
     fn, dfn = rail_factor(vo, p["vtn"], p["kn"])
     fp, dfp = rail_factor(vdd - vo, p["vtp"], p["kp"])
-    i_ld = p["i2q"] * fp * (1.0 - lam * (vo - vm))
-    sp = big_l * np.sqrt(i_ld / (p["i2q"] * fn * (1.0 + lam * (vo - vm))))
+    el = np.exp(-lam * (vo - vm))
+    i_ld = p["i2q"] * fp * el
+    sp = big_l * np.sqrt(i_ld / (p["i2q"] * fn / el))
     gm2_eff = i_ld * (1.0 - np.exp(-sp)) / (p["s2"] * sp)
-    d_drv = i_ld * (dfn / fn + lam / (1.0 + lam * (vo - vm)))
-    d_ld = -p["i2q"] * (dfp * (1.0 - lam * (vo - vm)) + lam * fp)
+    d_drv = i_ld * (dfn / fn + lam)
+    d_ld = -p["i2q"] * el * (dfp + lam * fp)
     v1 = p["v1q"] + 2.0 * p["s2"] * (np.log(np.expm1(sp)) - y2)
     f1n, d1n = rail_factor(v1, p["vt1n"], p["k1n"])
     f1p, d1p = rail_factor(vdd - v1, p["vt1p"], p["k1p"])

@@ -207,8 +207,10 @@ module kavs_amp(VDD, VSS, IBIAS, INP, INN, OUT, EN, PRE, AB, BIAS_OK);
         I(nx) <+ tsc * s_en * (s_ab * V(nx) / tab + (1.0 - s_ab) * b * irep * (1.0 - f3) / cpg);
         I(nx) <+ tsc * (1.0 - s_en) * (V(nx) - vsg3) / tpark;
 
-        // g2 shared equally by driver and load (Early slope lam each, about
-        // mid-supply); near a rail each device's current falls by
+        // g2 shared equally by driver and load (Early factor e^(+-lam (vo - vdd/2))
+        // each, slope lam at mid-supply; an exponential, never zero, so that no
+        // operating point can park OUT where a linear factor would cross zero,
+        // 1/lam above mid-supply); near a rail each device's current falls by
         // (1 - e^(-v/vt)) / (1 + k e^(-v/vt)), v its voltage: 0 at the rail, the
         // weak-inversion drain factor for k = 0
         vo    = V(OUT, VSS);
@@ -216,8 +218,8 @@ module kavs_amp(VDD, VSS, IBIAS, INP, INN, OUT, EN, PRE, AB, BIAS_OK);
         en    = limexp(-vo / vtn);
         ep    = limexp(-(vdd - vo) / vtp);
         i_ld  = b * i2q * f3 * (1.0 - ep) / (1.0 + kp * ep)
-                * (1.0 - lam * (vo - 0.5 * vdd));
-        i_drv = b * is2 * sp2 * sp2 * (1.0 - en) / (1.0 + kn * en) * (1.0 + lam * (vo - 0.5 * vdd));
+                * exp(-lam * (vo - 0.5 * vdd));
+        i_drv = b * is2 * sp2 * sp2 * (1.0 - en) / (1.0 + kn * en) * exp(lam * (vo - 0.5 * vdd));
         I(VDD, OUT) <+ i_ld;
         I(OUT, VSS) <+ i_drv;
         I(OUT, VSS) <+ co * ddt(vo);

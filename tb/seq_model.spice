@@ -22,14 +22,15 @@
 *   7     0 V       up 10 ns after an edge                absent all run
 *   8     0 V       up 10 ns after an edge                late, interrupted, back
 *   9     VDD       low for 100 ns, 1.5 us into the wake  on
-*   10    0 V       falls 2 us after its rise (PRE high)  on
-*   11    0 V       falls 3.5 us after its rise (PRE low, on
+*   10    0 V       falls 1.75 us after its rise (PRE     on
+*                   high)
+*   11    0 V       falls 3 us after its rise (PRE low,   on
 *                   READY not yet up)
 *   12    0 V       up at t_es: BIAS_OK 20 ns before an   on
 *   13    VDD       edge, the shortest wake               on
 * (tb/seq_model.py's CASES says the same, with what each case expects.)
-* EN's phase reaches the count only through BIAS_OK, which rises 0.57 to 1.1 us
-* after EN: cases 12 and 13 put BIAS_OK's rise just before an edge, the
+* EN's phase reaches the count only through BIAS_OK, which rises 0.38 to 0.69 us
+* after EN (the fitted sets of issue 11's class-AB stage): cases 12 and 13 put BIAS_OK's rise just before an edge, the
 * shortest wake (EN to READY) there is.  t_es comes from the set's fitted
 * t_bias_ok_us_model; the script checks where BIAS_OK really landed.
 .include seq_model_set.inc
@@ -43,15 +44,15 @@
 * t_ea 10 ns after the edge at 0.5 us, t_eb 10 ns before it, t_em mid-cycle;
 * t_es (the set file) 0.5 to 1 us.
 * Case 8's bias 6 us after EN (the wake long over), off for 1 us from 16 us.
-* Case 9's EN drop lands after BIAS_OK has risen at every fitted corner (0.57
-* to 1.1 us after EN).  Over the fitted sets PRE falls 2.5 to 3.0 us after EN
-* (at 3.0 or 3.5 us) and READY, N_RDY = 3 cycles later, 4.0 to 4.5 us after it
-* (at 4.5 or 5.0 us): case 10's EN falls 2 us after its rise, with PRE high,
-* case 11's 3.5 us after, between the two.  tstop: 11 us after case 8's
+* Case 9's EN drop lands after BIAS_OK has risen at every fitted corner (0.38
+* to 0.69 us after EN).  Over the fitted sets PRE falls 2.0 to 2.5 us after EN
+* (at 2.5 or 3.0 us) and READY, N_RDY = 3 cycles later, 3.5 to 4.0 us after it
+* (at 4.0 or 4.5 us): case 10's EN falls 1.75 us after its rise (10 ns after
+* the clock's fall), with PRE high, case 11's 3.0 us after, between the two.  tstop: 11 us after case 8's
 * return, so the last 1 us gives every case's settled OUT.
 .param tclk=500n t_ea=0.51u t_eb=0.49u t_em=0.75u
 .param t_ib=6.51u t_int=16.51u t_ret=17.51u
-.param t_off9=2.01u t_on9=2.11u t_off10=2.51u t_off11=4.01u
+.param t_off9=2.01u t_on9=2.11u t_off10=2.26u t_off11=3.51u
 .param tstop=28.52u vin=0.3
 .csparam vdd={vdd}
 .csparam vin={vin}

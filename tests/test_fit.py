@@ -9,6 +9,11 @@ slew ramp's 20-80% slope within 0.1%; the bias state, with 0.5% seeded
 noise, its delay within 2% and its two widths within 5% (noise-free, the
 three come back exact: the noise trades tw against tb); the driver, rail and
 swing curves, made by the fit's own functions, their parameters within 1%.
+The class-AB load: the two-pole case with the load's path (closed forms, gm2
+replaced by gm(s)) and the RC coupling of PG, noise-free, within 0.1%; the
+load's EKV sweep, its slope and gm/I within 1%; its wake (scipy's ODE solver,
+noise-free) its capacitance within 3% and the bias lag within 10% (the grid
+of the fit's integration trades them a little).
 """
 
 import json

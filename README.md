@@ -44,7 +44,7 @@ transistors in long records (duty cycling) and in the sequencer's own bench.  Th
 | kavs_pd | cir/kavs_pd.spice | EN=0 parking switches, the self-stopping start kick, the PRE switch from O1 to VPRE, the bias-present flag BIAS_OK (a PMOS copy of VBP against a fraction of an NMOS copy of VBN, a bias-free floor with hysteresis, a loss detector) |
 | kavs_core, kavs_amp | cir/kavs_core.spice, cir/kavs_amp.spice | the core (bias + first stage, drawn: layout/kavs_core.tcl) and the whole macro |
 | kavs_seq | rtl/kavs_seq.sv | PRE with EN at once, falling N_PRE = 2 cycles after the 2-flop-synchronised EN and BIAS_OK; READY N_RDY = 3 cycles later; EN low clears all, BIAS_OK low clears the count and READY (the wake restarts when it returns); through the stock OpenROAD flow by flow/run.sh |
-| kavs_amp model | model/kavs_amp.va | Verilog-A for OpenVAF: gain, two poles and a zero, slew, swing, offset, supply current, a continuous wake-up state; fitted per corner by model/fit.py in the sign-off bench `model` (model/bench.py) |
+| kavs_amp model | model/kavs_amp.va | Verilog-A for OpenVAF: gain, two poles and a zero, slew, swing, offset, supply current, a continuous wake-up state, the class-AB load and its AB pin; fitted per corner by model/fit.py in the sign-off bench `model` (model/bench.py) |
 
 ![The drawn core](doc/kavs_core_layout.png)
 

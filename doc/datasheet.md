@@ -285,15 +285,17 @@ estimated wire loads: the integrator draws them beside the core (section 9).
 ## 8. The Verilog-A model
 
 model/kavs_amp.va is the macro's behavioural model for OpenVAF, with the macro's pins (VDD VSS
-IBIAS INP INN OUT EN PRE BIAS_OK).  It carries the DC gain, two poles and the Miller zero, slew,
+IBIAS INP INN OUT EN PRE AB BIAS_OK).  It carries the DC gain, two poles and the Miller zero, slew,
 output swing, input offset (parameter vos), the supply current awake and asleep, the bias input's
-current, BIAS_OK, and a continuous wake-up state driven by EN and PRE; it is written with ddt and
-plain state equations only.
+current, BIAS_OK, a continuous wake-up state driven by EN and PRE, and the class-AB load: its
+gate's state, coupled from O1 above 1/(2 pi tab) while AB is high, tied to the replica while AB
+is low and parked asleep, and the load's current against it; it is written with ddt and plain
+state equations only.
 
 Use: `make model` compiles it to build/model/kavs_amp.osdi; in ngspice load it with
 `pre_osdi build/model/kavs_amp.osdi` in .control, include one corner's card from model/params/
 (CORNER.lib, `.model kavs_amp_fit kavs_amp ...`, or the same figures in CORNER.json) and instance
-it as `N1 vdd 0 ibias inp inn out en pre bias_ok kavs_amp_fit`.
+it as `N1 vdd 0 ibias inp inn out en pre ab bias_ok kavs_amp_fit`, AB from the sequencer's READY.
 
 Every parameter is fitted by model/fit.py from the macro's own transistor runs made in the same
 sign-off run at the same corner (open-loop ac, a large step, the wake-up, the supply currents, the

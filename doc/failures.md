@@ -275,3 +275,38 @@ the review scripts named in the item.
     85 C, where leakage pulls them down within the microsecond).  The wake bench now wakes from
     each of these and from all three at either rail; the wake time moves by at most 23 ns
     between them, as PRE holds O1 until they have settled.  No parking device added.
+
+45. **The model's bias state, fitted to the class-AB stage's load current, came up 0.6 us late**
+    (issue 11, tt, 1.2 V, 27 C: td 0.85 us, BIAS_OK's trip clipped at b = 0.05, the model's wake
+    25.6% slower than the transistors', 2.65 against 2.11 us).  Cause: the load no longer copies
+    the tail on VBP; it follows the replica's gate pd, which with PG tied to it (AB low) is about
+    1 pF, CAB included, pulled down from VDD by the replica's 1 uA sink while O1's precharge
+    couples it back up through CAB: the load turns on 0.6 us after the bias lines.  A first fit
+    of that delay as a plain slew of PG (no replica current, no O1) left rms 0.078 and drove the
+    bias state's lag to zero.  Fix: the model's gate state x follows dx/dt = kab dv1/dt -
+    b irep (1 - F(x)) / cpg while AB is low (sink against replica, O1's coupling in); td is read
+    where the core's current stays above half its final value, and tw, tb and cpg are fitted to
+    the load's current with the transistors' own O1 driving the gate equation (rms 0.004 to
+    0.011 at four corners, 0.086 at ss, -40 C; cpg 0.96 to 1.15 pF; tw and tb at the fit's
+    5 ns floor: the bias state is a step at td); BIAS_OK also waits for the start-up clock
+    past cok, read at the transistors' flag rise (model within 0.02 us of the transistors').
+    Wake error 0.16% to 13.8% over the five corners (the remaining miss: item 48).
+
+46. **The model's step deck found an operating point with OUT at 9.26 V** (ff, 1.32 V, -40 C,
+    ngspice "timestep too small" at the first edge).  Cause: the Early factors 1 -+ lam (vo -
+    VDD/2) of load and driver cross zero 1/lam (8.6 V) above mid-supply, where both currents
+    vanish: a second solution of the model's equations, which the new x node's start let the
+    operating point find.  Fix: Early factors e^(-+lam (vo - VDD/2)), the same slope at
+    mid-supply and never zero; the swing fit's gain and i2q's read at 0.3 V follow them.
+
+47. **The fit of PG's coupling failed its bound at ff, 1.32 V, 85 C** (rms 0.066, bound 0.05).
+    Cause: at 85 C PG keeps 0.18% of O1's swing at DC, in antiphase (leakage against the 2 Mohm
+    hold); fitted from 1% of the plateau up, that term bent the band's lower end.  Fix: the fit
+    starts at 10% of the plateau (rms 0.0006 to 0.034 over the five corners).
+
+48. **The model's wake still misses the transistors' by 12 to 14% at tt and at ss, -40 C**
+    (open).  At tt the transistors overshoot to 0.398 V and ring 1.07 mV below the settled
+    value as PRE falls, just out of the 1 mV band (wake-up 2.11 us); the model overshoots to
+    0.362 V and rings 0.36 mV below (1.82 us).  At ss, -40 C the transistors' load current
+    creeps from 45% to 97% of its final value over 1.4 us after it turns on, which neither the
+    bias state's single lag nor O1's coupling follows (fit rms 0.086 against 0.15).  Not fixed.
