@@ -310,3 +310,11 @@ the review scripts named in the item.
     0.362 V and rings 0.36 mV below (1.82 us).  At ss, -40 C the transistors' load current
     creeps from 45% to 97% of its final value over 1.4 us after it turns on, which neither the
     bias state's single lag nor O1's coupling follows (fit rms 0.086 against 0.15).  Not fixed.
+
+49. **The model's sequencer bench failed case 11 at four of five fitted sets** (make logic on the
+    class-AB sets: READY rose at 4.0 us, before case 11's EN fall at 4.01 us; case 10's EN fell
+    6 ns after PRE, not with PRE high).  Cause: with the load off VBP, the bias lines start
+    faster and BIAS_OK rises 0.38 to 0.69 us after EN (was 0.57 to 1.1 us), so PRE falls and
+    READY comes a clock earlier than tb/seq_model.spice's case times assumed.  Fix: case 10's EN
+    falls 1.75 us after its rise, case 11's 3.0 us after (PRE falls at 2.5 or 3.0 us, READY
+    at 4.0 or 4.5 us over the sets); make logic then reads failures = 0.
