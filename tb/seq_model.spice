@@ -22,14 +22,15 @@
 *   7     0 V       up 10 ns after an edge                absent all run
 *   8     0 V       up 10 ns after an edge                late, interrupted, back
 *   9     VDD       low for 100 ns, 1.5 us into the wake  on
-*   10    0 V       falls 2 us after its rise (PRE high)  on
-*   11    0 V       falls 3.5 us after its rise (PRE low, on
+*   10    0 V       falls 1.75 us after its rise (PRE     on
+*                   high)
+*   11    0 V       falls 3 us after its rise (PRE low,   on
 *                   READY not yet up)
 *   12    0 V       up at t_es: BIAS_OK 20 ns before an   on
 *   13    VDD       edge, the shortest wake               on
 * (tb/seq_model.py's CASES says the same, with what each case expects.)
-* EN's phase reaches the count only through BIAS_OK, which rises 0.57 to 1.1 us
-* after EN: cases 12 and 13 put BIAS_OK's rise just before an edge, the
+* EN's phase reaches the count only through BIAS_OK, which rises 0.38 to 0.69 us
+* after EN (the fitted sets of issue 11's class-AB stage): cases 12 and 13 put BIAS_OK's rise just before an edge, the
 * shortest wake (EN to READY) there is.  t_es comes from the set's fitted
 * t_bias_ok_us_model; the script checks where BIAS_OK really landed.
 .include seq_model_set.inc
@@ -43,15 +44,16 @@
 * t_ea 10 ns after the edge at 0.5 us, t_eb 10 ns before it, t_em mid-cycle;
 * t_es (the set file) 0.5 to 1 us.
 * Case 8's bias 6 us after EN (the wake long over), off for 1 us from 16 us.
-* Case 9's EN drop lands after BIAS_OK has risen at every fitted corner (0.57
-* to 1.1 us after EN).  Over the fitted sets PRE falls 2.5 to 3.0 us after EN
-* (at 3.0 or 3.5 us) and READY, N_RDY = 4 cycles later, 4.5 to 5.0 us after it
-* (at 5.0 or 5.5 us): case 10's EN falls 2 us after its rise, with PRE high,
-* case 11's 3.5 us after, between the two.  tstop: 11 us after case 8's
+* Case 9's EN drop lands after BIAS_OK has risen at every fitted corner (0.38
+* to 0.69 us after EN).  Over the fitted sets PRE falls 2.0 to 2.5 us after EN
+* (at 2.5 or 3.0 us) and READY, N_RDY = 4 cycles later, 4.0 to 4.5 us after it
+* (at 4.5 or 5.0 us): case 10's EN falls 1.75 us after its rise (10 ns after
+* the clock's fall), with PRE high, case 11's 3.0 us after, between the two.
+* tstop: 11 us after case 8's
 * return, so the last 1 us gives every case's settled OUT.
 .param tclk=500n t_ea=0.51u t_eb=0.49u t_em=0.75u
 .param t_ib=6.51u t_int=16.51u t_ret=17.51u
-.param t_off9=2.01u t_on9=2.11u t_off10=2.51u t_off11=4.01u
+.param t_off9=2.01u t_on9=2.11u t_off10=2.26u t_off11=3.51u
 .param tstop=28.52u vin=0.3
 .csparam vdd={vdd}
 .csparam vin={vin}
@@ -135,40 +137,40 @@ VHS hls 0 PWL(0 0 {t_es} 0 {t_es+1n} {vdd})
 
 * --- thirteen buffers: the model, INP behind 10 kohm and 20 fF (kavs_src of
 * tb/drive.inc, written out: no kit device in this deck), INN on OUT, 5 pF,
-* BIAS_OK into a flop's 2 fF ---
-.subckt buf vdd ctl inp out en pre ok
+* AB from its sequencer's READY (class A until READY), BIAS_OK into a flop's 2 fF ---
+.subckt buf vdd ctl inp out en pre ab ok
 GIB vdd ib ctl 0 1u                 ; the switched 1 uA bias input
 RS  inp inpx 10k                    ; the source's Thevenin resistance, as kavs_src
 CWI inpx 0 20f                      ; estimate: 200 um of route, as kavs_src
-NA  vdd 0 ib inpx out out en pre ok kavs_amp_fit
+NA  vdd 0 ib inpx out out en pre ab ok kavs_amp_fit
 CL  out 0 5p                        ; the specification's load
 CF  ok 0 2f                         ; a flop's input
 .ends buf
-X1  vdd ibon  vin o1  en1  pre1  ok1  buf
+X1  vdd ibon  vin o1  en1  pre1 rdy1 ok1 buf
 S1  o1  0   0 hla hold
-X2  vdd ibon  vin o2  en2  pre2  ok2  buf
+X2  vdd ibon  vin o2  en2  pre2 rdy2 ok2 buf
 S2  o2  vdd 0 hla hold
-X3  vdd ibon  vin o3  en3  pre3  ok3  buf
+X3  vdd ibon  vin o3  en3  pre3 rdy3 ok3 buf
 S3  o3  0   0 hlb hold
-X4  vdd ibon  vin o4  en4  pre4  ok4  buf
+X4  vdd ibon  vin o4  en4  pre4 rdy4 ok4 buf
 S4  o4  vdd 0 hlb hold
-X5  vdd ibon  vin o5  en5  pre5  ok5  buf
+X5  vdd ibon  vin o5  en5  pre5 rdy5 ok5 buf
 S5  o5  0   0 hlm hold
-X6  vdd ibon  vin o6  en6  pre6  ok6  buf
+X6  vdd ibon  vin o6  en6  pre6 rdy6 ok6 buf
 S6  o6  vdd 0 hlm hold
-X7  vdd iboff vin o7  en7  pre7  ok7  buf
+X7  vdd iboff vin o7  en7  pre7 rdy7 ok7 buf
 S7  o7  0   0 hla hold
-X8  vdd ibl   vin o8  en8  pre8  ok8  buf
+X8  vdd ibl   vin o8  en8  pre8 rdy8 ok8 buf
 S8  o8  0   0 hla hold
-X9  vdd ibon  vin o9  en9  pre9  ok9  buf
+X9  vdd ibon  vin o9  en9  pre9 rdy9 ok9 buf
 S9  o9  vdd 0 hla hold
-X10 vdd ibon  vin o10 en10 pre10 ok10 buf
+X10 vdd ibon  vin o10 en10 pre10 rdy10 ok10 buf
 S10 o10 0   0 hla hold
-X11 vdd ibon  vin o11 en11 pre11 ok11 buf
+X11 vdd ibon  vin o11 en11 pre11 rdy11 ok11 buf
 S11 o11 0   0 hla hold
-X12 vdd ibon  vin o12 en12 pre12 ok12 buf
+X12 vdd ibon  vin o12 en12 pre12 rdy12 ok12 buf
 S12 o12 0   0 hls hold
-X13 vdd ibon  vin o13 en13 pre13 ok13 buf
+X13 vdd ibon  vin o13 en13 pre13 rdy13 ok13 buf
 S13 o13 vdd 0 hls hold
 
 .control
