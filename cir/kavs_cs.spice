@@ -17,7 +17,7 @@ XML2 OUT  PG   VDD  VDD  sg13_lv_pmos  w=16u l=1u  ng=16   ; 16 fingers at 0.5 u
 
 * PG's coupling and DC path
 XCAB O1   PG   cap_cmim  w=24.5u l=24.5u                   ; about 0.9 pF, Cc/5 (AR-1): above PG's corner PG follows O1 by CAB/(CAB + Cgg)
-XRB  PG   pd   VSS       rhigh         w=0.5u l=680u       ; about 2 Mohm (1.4 to 2.9 over corners and temperature): PG's DC; the loop multiplies CAB, tau 4 to 10 us: long against a kick; a kick's charge through it returns slowly, so not lower (RVAB2-1); not higher: what it carries during a kick damps the overshoot
+XRB  PG   pd   VSS       rhigh         w=0.5u l=680u       ; about 2 Mohm (1.4 to 2.9 over corners and temperature): PG's DC; with CAB multiplied by the loop, tau 2 to 5 us, long against a kick; not lower: a kick's charge through it returns as a slow tail (RVAB2-1); not higher: what it carries in a kick damps the overshoot ("Design failures", item 51)
 
 * the replica that sets PG's DC level: two load fingers at 1 uA, on while awake
 XRD  pd   pd   VDD  VDD  sg13_lv_pmos  w=2u  l=1u  ng=2    ; 2 of the load's 16 fingers: the load carries 8x its current
@@ -42,7 +42,7 @@ XSEN PG   EN   VDD  VDD  sg13_lv_pmos  w=0.5u l=0.5u
 
 * compensation: Rz near (1 + CL/Cc)/gm2_eff, gm2_eff the driver's and the coupled load's (RVAB-1)
 XRZ  O1   nz   VSS       rppd          w=1u  l=55u         ; about 14 kohm: 36 kohm with class AB left 32 deg at ss, -40 C (RVAB-1)
-XCC  nz   OUT  cap_cmim  w=51.6u l=51.6u                   ; about 4.0 pF at 1.5 fF/um2: the kick's time against its overshoot (doc/failures.md, items 45 to 47)
+XCC  nz   OUT  cap_cmim  w=51.6u l=51.6u                   ; about 4.0 pF at 1.5 fF/um2: the kick's time against its overshoot ("Design failures", item 51)
 
 * wire loads: estimates, each for the metal2 length it assumes (about 0.1 fF/um)
 CWNZ nz   VSS  5f    ; estimate, 50 um

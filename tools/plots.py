@@ -234,6 +234,39 @@ def swing(run, out, cap):
     save(fig, out, "gain_vs_vout.png", cap)
 
 
+def kick(run, out, cap):
+    """OUT after the sampling array's reconnection (tb/kick.spice), at the corner
+    slowest back within 1 mV and at the one that overshoots most."""
+    fig, axs = plt.subplots(1, 2, figsize=(SIZE[0], SIZE[1]), sharey=True)
+    for ax, c in zip(axs, ("ss_1p08V_85C", "ff_1p32V_85C")):
+        d = corner_dir(run, "kick", c)
+        path = os.path.join(d, "kick.raw")
+        p = plot_of(path, "Transient")
+        t = np.real(vec(p, "time", path))
+        prm = {}
+        with open(os.path.join(d, "kick.txt")) as fh:
+            for line in fh:
+                k, _, v = line.partition(" = ")
+                prm[k.strip()] = float(v)
+        t_smp = prm["t_smp"]
+        for k, lab in ((1, "array reset to 0 V"), (2, "array reset to VDD")):
+            v = np.real(vec(p, "out%d" % k, path))
+            settled = np.mean(v[t >= t[-1] - 1e-6])
+            ax.plot((t - t_smp) * 1e6, (v - settled) * 1e3, lw=1, label=lab)
+        for y in (-1, 1):
+            ax.axhline(y, color="0.5", lw=0.6, ls=":")
+        ax.axvline(0.5, color="0.6", lw=0.6, ls="--")
+        ax.set_xlim(-0.05, 1.5)
+        ax.set_ylim(-40, 40)
+        ax.set_title("kick, %s" % c, fontsize=9)
+        ax.set_xlabel("time after the switch closes (us)")
+        ax.grid(True, lw=0.3)
+    axs[0].set_ylabel("OUT - settled (mV)")
+    axs[0].legend(fontsize=6)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    save(fig, out, "kick.png", cap)
+
+
 def layout(out):
     exe = os.environ.get("PYTHON_EXE")
     if not exe:
@@ -257,6 +290,7 @@ def main():
     bode(a.run, a.out, cap, "h_buf", "bode_buffer.png",
          "loop gain of the 0.3 V unity-gain buffer, 5 pF, extracted core")
     wake(a.run, a.out, cap)
+    kick(a.run, a.out, cap)
     offset(a.run, a.out, cap)
     noise(a.run, a.out, cap)
     bias(a.run, a.out, cap)

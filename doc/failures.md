@@ -318,3 +318,62 @@ the review scripts named in the item.
     READY comes a clock earlier than tb/seq_model.spice's case times assumed.  Fix: case 10's EN
     falls 1.75 us after its rise, case 11's 3.0 us after (PRE falls at 2.5 or 3.0 us, READY
     at 4.0 or 4.5 us over the sets); make logic then reads failures = 0.
+
+50. **The class-AB stage as first planned failed its review** (design review RVAB-1 to RVAB-3:
+    the load's gate PG tied to VBP while PRE, held at VBP by 1 Mohm, Rz kept at 36 kohm).  With
+    the coupled load stage 2's gm at high frequency is 2.4 times the driver's, so Rz = 36 kohm
+    left 32.5 deg at ss, 1.08 V, -40 C with 5 pF and 12 deg with 1 pF; PG, parked at VDD, was
+    discharged into VBP, whose only pull-down is 0.5 uA, so the bias start took 5.6 to 7 us and
+    the wake 4.6 to 6.8 us; and PG, released at PRE's fall while OUT still slewed, left OUT
+    0.87 mV off at READY.  Fix: Rz 14 kohm; PG's DC from its own replica (two load fingers at
+    1 uA, cascoded sink), not from VBP; PG tied to it until READY through the new pin AB, and
+    during PRE whatever AB does (a second review, RVAB2, then worked this).
+
+51. **The kick rows are not met: the kick's time against its overshoot** (project rows
+    kick_settle, at most 0.5 us, and kick_overshoot, at most 10%).  Cause: an integrating loop
+    answers a charge step at OUT with a lobe of the opposite sign whose area balances what the
+    first stage, slewing, put on Cc during the dip; the lobe is about SR x t_dip / e, and it
+    decays at the loop's crossover.  A smaller Cc shortens the tail and grows the lobe.  Three
+    attempts, each on the five corners (kick bench):
+    1. The planned stage (32u/2u load, CAB 0.9 pF, RB 1 Mohm to VBP), Rz 10 to 26 kohm, CAB 0.6
+       to 3 pF, Cc 3.5 to 4.5 pF: at best 0.49 to 0.54 us with 10.5 to 11.6% at ff, 85 C; a
+       bypass capacitor across Rz and a 10 uA stage 2 gave nothing; a shorter driver is ruled
+       out by the buffer gain at ff, 85 C.
+    2. A load of 16 fingers 1u/1u (gate area a quarter, PG follows O1 by 0.65 instead of 0.6 at
+       equal CAB): overshoot 8.6% at ff, 85 C, time 0.54 us at ss, 1.08 V, 85 C (the array at
+       VDD, pulled down by the driver, which class AB does not help).  8u/0.5u moved the
+       quiescent point and gave 0.87 us.
+    3. With the replica and the honest 25 us settling window (item 52), RB 1, 2, 4 and
+       10 Mohm against Cc 3.5, 4.0 and 4.5 pF: the charge RB carries during the kick damps the
+       overshoot, so a larger RB shortens the tail and grows the overshoot (10 Mohm: 12.8 to
+       14.3%).  Kept RB 2 Mohm, Cc 4.0 pF: 0.62 us at ss, 1.08 V, 85 C and 10.4% at ff, 1.32 V,
+       85 C (Cc 3.5 pF: 0.53 us and 11.7%; 4.5 pF: 0.70 us and 9.3%).
+    Both rows stay in the open list with their best figures.  Class A gave 0.83 to 1.11 us and
+    24 to 34%.
+
+52. **The kick bench's settled value hid a 1.2 mV tail** (design review RVAB2-1: its last 1 us
+    was 3 to 4 us, and the charge a kick drives through RB returns over RB times the loop's
+    Miller-multiplied CAB, 2 to 5 us).  At ff, 1.32 V, 85 C the time read 0.42 us against 1.38 us
+    to the true final value.  Fix: the run lasts 25 us and the settled value is its last 1 us;
+    RB 2 Mohm (1 Mohm gave that tail).
+
+53. **The bias start misses its 1.5 us at the slow corners** (project row bias_start, DR-11;
+    class A met it with 1.47 us at ss, 1.08 V, -40 C).  Cause: the wake now settles in class A
+    with the load's gate pulled down from VDD by the replica's 1 uA, so at ss the load is slow
+    to come on, OUT is still 0.1 V off when PRE falls, and the first stage's slew moves VBPC
+    (0.13 V, its 1% band 1.3 mV) by 4% through the cascodes' gates.  Three attempts at
+    ss, 1.08 V, -40 C and 85 C (bias bench, AB at READY's time): (1) the old load's gate area
+    back on VBP as a MOS capacitor: 2.24 and 1.77 us; (2) a PRE-time boost of the replica
+    (four more fingers and a cascoded 2 uA sink, so its level holds): 1.70 and 1.95 us, its
+    switch-off at PRE's fall moving VBN, VBNC and VBPC by 0.5 to 4%, and the wake 0.3 us slower
+    (OUT from VDD is pulled down by the driver against the load, which the boost brought on
+    sooner); (3) a boost by a long PRE-gated NMOS, no bias-line gates: 1.71 and 1.81 us, BIAS_OK a
+    clock later and the wake 4.59 us at ss, -40 C.  None kept; the row stays open with its
+    figure.
+
+54. **The sleep current rose to 91 nA at ff, 1.32 V, 85 C** (against 71.5 nA, the project's
+    budget 85 nA, the specification's 100 nA; design review RVAB2-7).  Cause: asleep the tie holds
+    the replica's gate pd at VDD, across its off sink stack (10 nA), and the tie's logic adds
+    three gates.  Fix: an EN-gated long switch in the sink stack (0.5u/2u) and 2 um lengths in
+    the logic's devices that sit with VDD across them: 88.4 nA.  Still above the budget; the
+    specification's row is met.
