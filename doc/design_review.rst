@@ -6,7 +6,9 @@ was, the test or run that covers it, and its status now.  The reviews: the revie
 (DR-1 to DR-11, "kavsleepamp: design review of the plan"), the second review of the plan (case 1
 below), the review of the first cut (FC-1 to FC-9, "Review of the first cut"), the review of the
 planned bias-generator change (RV-1 to RV-10, section 4), and the two reviews of the bias-present
-flag, of its plan (RV3-1 to RV3-6) and of the flag as built (RV4, section 5).  Severity: S serious,
+flag, of its plan (RV3-1 to RV3-6) and of the flag as built (RV4, section 5), the review of the
+landed macro (RV5, section 6), the review of the plan for steps 4 to 6 (AR, section 7) and the two
+reviews of the class-AB stage (RVAB and RVAB2, section 8).  Severity: S serious,
 M minor, L low; the plan's reviews used O (ordinary operation), L (limits and mode changes) and B
 (budgets).
 
@@ -364,3 +366,232 @@ each settled to the right one) and every flag row met.  Its findings:
      - none: every bias row keeps its status
      - rows bias_ref_casc_n, bias_ref_match
      - see section 4 (RV-7) and the results tables
+
+6. Review of the landed macro (RV5)
+-----------------------------------
+
+One reader measured the landed macro (main aa288ae) as a designer would: the sampling switch and
+array on OUT, light loads, input range, rppd corners, with CI from a clean clone and a reading of
+the benches and the datasheet ("Review of the landed macro").  Figures marked "run" come from
+the sign-off run of commit 260d827 that README's results tables name; "bench" from ``signoff sim``
+runs of the bench named, five corners, during the work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 6 30 25 25
+
+   * - finding
+     - sev.
+     - fix, or reason for none
+     - test or run
+     - status now
+   * - RV5-1 the sampling array's kick overshoots 24 to 34% and takes 0.75 to 1.11 us
+     - S
+     - stage 2 class AB (section 8): the load's gate follows O1 through XCAB; Rz 14 kohm, Cc
+       4.0 pF
+     - new bench kick (array reset to 0 V and to VDD behind a kit CMOS switch, 0.5 pF wiring,
+       25 us), project rows kick_settle (at most 0.5 us), kick_overshoot (at most 10%)
+     - open, in the pending list with the best figures: 0.62 us at ss, 1.08 V, 85 C and 10.4%
+       at ff, 1.32 V, 85 C (bench; class A 0.83 to 1.11 us, 24 to 31%); three attempts in
+       "Design failures", item 51
+   * - RV5-2 light-load stability thin (7.4 dB of gain margin at 1 pF, ss, -40 C)
+     - M
+     - Rz near (1 + CL/Cc)/gm2_eff: the zero no longer lifts the light-load crossover
+     - new bench light (20 fF and 1 pF), rows light_pm (at least 45 deg), light_gm (at least
+       10 dB); kavs.measure.gain_margin with its pytest case
+     - met (run)
+   * - RV5-3 READY 5.01 to 5.51 us after EN
+     - S
+     - N_RDY from the wake bench's settling: 3 on the class-A stage, 4 on the class-AB stage
+       held in class A until READY (RVAB2-8)
+     - project row t_ready (at most 5 us) beside ready_margin; make logic; model bench
+     - met (run)
+   * - RV5-4 the p-side technique only partly realised
+     - M
+     - none in the drawn core: no row is redefined; the bias bench prints the p-side margin's
+       two parts (step, rppd drop) and the replica's share
+     - project row bias_ref_match_p (at most 10 mV)
+     - open at ff, 1.32 V, 85 C (12.6 mV), in the pending list; met at four corners
+   * - RV5-5 the flag's awake current read on copied replicas
+     - M
+     - the flag bench builds macro B at deck level with kavs_pd on its own supply
+     - row flag_idd
+     - met: 181.1 nA at tt against 190 (bench); the replica row is gone from the pending list
+   * - RV5-6 fa, fb and tail unparked asleep, never measured
+     - M
+     - none added: the supply and wake benches print the three nodes asleep; the wake runs from
+       a long sleep, from a sleep 1 us after awake work and from the three nodes forced to either
+       rail ("Design failures", item 44)
+     - wake (eight cases), supply
+     - met: the wake moves by at most 23 ns between those states (class A, bench)
+
+7. Review of the plan for steps 4 to 6 (AR)
+--------------------------------------------
+
+One fresh reviewer with only the specification and the plan ("Review of the plan for steps 4 to
+6"), by hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 6 30 25 25
+
+   * - finding
+     - sev.
+     - fix, or reason for none
+     - test or run
+     - status now
+   * - AR-1 a class-A stage 2 cannot meet the kick target
+     - S
+     - class AB by a quasi-floating load gate (section 8)
+     - kick bench, rows kick_settle, kick_overshoot
+     - built; the rows stay open (RV5-1)
+   * - AR-2 the CM loop faster than the differential loop; VCMC adds a pole
+     - S
+     - a quarter of each load on VCMC, the rest on a fixed line
+     - CM loop gain at 5 pF, 1 pF and 20 fF, every corner
+     - planned, fully differential version
+   * - AR-3 the gain -1 bench halves the UGB and adds a feedback pole
+     - S
+     - gain and UGB on the amplifier; phase margin on the gain -1 loop with about 1 pF across
+       Rin and Rf
+     - the fully differential benches
+     - planned, fully differential version
+   * - AR-4 the current budgets were already spent
+     - M
+     - class AB keeps stage 2 at 8 uA quiescent (the replica adds 1 uA)
+     - rows supply_on, supply_off
+     - met: supply_on and supply_off (run); the sleep figure is above the 85 nA budget though
+       within the specification's 100 nA ("Design failures", item 54)
+   * - AR-5 rppd sense resistors large and slow
+     - M
+     - rhigh with at least 1 pF across each
+     - the fully differential benches
+     - planned, fully differential version
+
+8. Reviews of the class-AB stage (RVAB, RVAB2)
+----------------------------------------------
+
+Two fresh reviewers, each given only the specification and a plan, worked the worst corners with
+the project's benches through ``signoff sim`` on a prototype of the plan in their own copy, plus
+probe decks of their own.  The first plan (RVAB): PG tied to VBP while PRE, held at VBP by 1 Mohm
+of rhigh, Rz kept at 36 kohm.  The second (RVAB2): PG's DC from its own replica, tied to it until
+AB (READY), Rz 14 kohm, Cc 3.5 pF, RB 1 Mohm.  Neither ran the offset mismatch run, the model or
+the layout.  The stage as built differs from the second plan where its findings led: RB 2 Mohm,
+Cc 4.0 pF, the tie also while PRE, an EN switch in the replica's sink stack, N_RDY = 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 6 30 25 25
+
+   * - finding
+     - sev.
+     - fix, or reason for none
+     - test or run
+     - status now
+   * - RVAB-1 Rz 36 kohm with class AB: 32.5 deg at ss, -40 C (5 pF), 12.4 deg with 1 pF
+     - S
+     - Rz 14 kohm
+     - rows phase_margin, light_pm, light_gm
+     - met (run)
+   * - RVAB-2 PG discharged into VBP: bias start 5.6 to 7 us, wake 4.6 to 6.8 us
+     - S
+     - PG's DC from its own replica (two load fingers, cascoded 1 uA sink), not from VBP
+     - rows wake, bias_start
+     - wake met (run); bias_start open (RVAB2-4)
+   * - RVAB-3 PG released at PRE's fall while OUT slews: 0.87 mV off at READY
+     - S
+     - PG tied until READY through the new pin AB; the wake settles in class A
+     - rows ready_err, ready_margin
+     - met (run)
+   * - RVAB-4 the kick target not met with a corrected Rz (0.61 us, 12.4%)
+     - S
+     - three attempts ("Design failures", item 51)
+     - rows kick_settle, kick_overshoot
+     - open (RV5-1)
+   * - RVAB-5 PG's time constant 2.5 to 3 times the plan's (the loop multiplies CAB)
+     - M
+     - designed with it; the kick bench's settled value taken 24 us after the kick (RVAB2-1)
+     - kick bench
+     - done
+   * - RVAB-6 PG pushed 80 to 155 mV above VDD in the VDD kick
+     - M
+     - none: the coupling stays at about 0.65; the charge the well junctions and RB take returns
+       within the kick bench's 25 us, which counts it
+     - kick bench
+     - accepted
+   * - RVAB-7 unbalanced charge injection at PRE's fall
+     - M
+     - the tie now opens at READY, after the wake has settled; OUT moves 0.1 to 0.4 mV there
+     - wake bench (ready_err)
+     - met (run)
+   * - RVAB-8 less UGB margin with the corrected Rz (1.19 MHz at ss, 85 C)
+     - M
+     - Rz 14 kohm and Cc 4.0 pF
+     - row ugb
+     - met (run)
+   * - RVAB-9 the plan's netlist incomplete (rhigh's body, the unsized inverter)
+     - L
+     - both drawn in cir/kavs_cs.spice with their reasons
+     - reading
+     - done
+   * - RVAB-10 the model needs its class-AB term
+     - L
+     - the model's gate state, coupling and hold, fitted per corner ("Design failures", 45 to
+       49)
+     - row model_ugb; the model bench's printed wake error
+     - model_ugb met (run); the wake error misses by 12 to 14% at tt and ss, -40 C (item 48)
+   * - RVAB2-1 a slow tail through RB after a large kick, hidden by the bench's 3 to 4 us window
+       (1.38 us to the true value at ff, 85 C)
+     - S
+     - the kick bench runs 25 us; RB 2 Mohm (a larger RB shortens the tail and grows the
+       overshoot)
+     - kick bench
+     - the bench is fixed; the rows stay open (RV5-1)
+   * - RVAB2-2 kick_settle fails at ss, 85 C (0.55 us)
+     - S
+     - see RV5-1
+     - row kick_settle
+     - open
+   * - RVAB2-3 kick overshoot 10.4% at ff, 85 C
+     - S
+     - see RV5-1
+     - row kick_overshoot
+     - open
+   * - RVAB2-4 bias_start 1.98 us at ss, -40 C and 1.56 us at ss, 85 C
+     - S
+     - three attempts ("Design failures", item 53), none kept
+     - row bias_start
+     - open, in the pending list with its figure
+   * - RVAB2-5 with AB tied high PG is released at EN
+     - S
+     - the tie also holds while PRE is high (TIE = PRE or not AB), so a macro with AB tied high
+       still starts each wake from the replica's level; the benches without a sequencer tie AB
+       to EN, the bias bench raises it at READY's time
+     - rows startup, bias_start, wake
+     - done; bias_start open (RVAB2-4)
+   * - RVAB2-6 seqcases case d refused: BIAS_OK a clock earlier, EN fell after PRE
+     - S
+     - case d's EN falls 1.75 us after its rise, inside PRE at every corner
+     - seqcases rows
+     - met (run)
+   * - RVAB2-7 sleep current 84.1 nA against the 85 nA budget
+     - M
+     - an EN switch in the replica's sink stack, long devices in the tie's logic
+     - row supply_off
+     - met against the specification's 100 nA; above the project's 85 nA budget (item 54)
+   * - RVAB2-8 READY margin 0.30 us at ss, 85 C with N_RDY = 3
+     - M
+     - N_RDY = 4
+     - rows ready_margin, t_ready
+     - met (run)
+   * - RVAB2-9 VPRE no longer tracks O1's settled level (-6.8 to +7.8 mV)
+     - L
+     - none: VPRE comes from the drawn core; the wake meets its rows with it
+     - wake bench
+     - accepted
+   * - RVAB2-10 the stage-2 current under mismatch not shown (the replica is 2 um2)
+     - L
+     - none yet: the offset bench's 50 draws include the replica's devices; no kick or supply
+       run under mismatch
+     - row offset
+     - open as a note

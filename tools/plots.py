@@ -250,7 +250,7 @@ def kick(run, out, cap):
                 prm[k.strip()] = float(v)
         t_smp = prm["t_smp"]
         for k, lab in ((1, "array reset to 0 V"), (2, "array reset to VDD")):
-            v = np.real(vec(p, "out%d" % k, path))
+            v = np.real(vec(p, "v(out%d)" % k, path))
             settled = np.mean(v[t >= t[-1] - 1e-6])
             ax.plot((t - t_smp) * 1e6, (v - settled) * 1e3, lw=1, label=lab)
         for y in (-1, 1):
