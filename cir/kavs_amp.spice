@@ -21,10 +21,10 @@ XW  VSS O1 VBP VBPC VBN VBNC LG VPRE IBIAS INP INN kavs_wires
 * of its own, so that a bench can build the macro at deck level and probe the core.
 .subckt kavs_wires VSS O1 VBP VBPC VBN VBNC LG VPRE IBIAS INP INN
 CWO1  O1    VSS  10f   ; estimate, 100 um: core edge to the driver and the PRE switch
-CWBP  VBP   VSS  11f   ; estimate, 110 um: to the stage-2 load, the parking switch, the kick and the flag
+CWBP  VBP   VSS  11f   ; estimate, 110 um: drawn for a route to the stage-2 load, the parking switch, the kick and the flag; stage 2 no longer takes VBP, kept as an upper estimate until the macro is drawn
 CWBPC VBPC  VSS  5f    ; estimate, 50 um: to the parking switch
-CWBN  VBN   VSS  6f    ; estimate, 60 um: to the parking switch, the kick and the flag
-CWBNC VBNC  VSS  5f    ; estimate, 50 um: to the parking switch and the kick
+CWBN  VBN   VSS  6f    ; estimate, 60 um: to the parking switch, the kick and the flag; stage 2's replica sink now too, not re-estimated until the macro is drawn
+CWBNC VBNC  VSS  5f    ; estimate, 50 um: to the parking switch and the kick; stage 2's replica cascode now too, not re-estimated until the macro is drawn
 CWLG  LG    VSS  5f    ; estimate, 50 um: to the parking switch
 CWPRE VPRE  VSS  5f    ; estimate, 50 um: to the PRE switch
 CWIB  IBIAS VSS  5f    ; estimate, 50 um: to the parking switch and the kick

@@ -34,11 +34,14 @@ VPHI phi_l 0 PWL(0 0 {t_smp} 0 {t_smp+1n} {vdd})
 XDN  vdrv 0 phi_l phi  kavs_drv
 XDB  vdrv 0 phi   phib kavs_inv
 
-* --- the sampling switch: about 300 ohm at 0.3 V, tt (n alone there; p
-* takes over toward VDD).  Minimum length, as a SAR's bootstrap-free switch ---
+* --- the sampling switch: a transmission gate of minimum length, as a SAR's
+* bootstrap-free switch.  Its resistance at 0.3 V, by a dc sweep of the pair
+* alone: 297 ohm at tt, 1.2 V, 27 C (4.2u/8.4u gave 283, 2.5u/5u 504); about
+* 190 to 580 ohm over the five corners, and up to 18 kohm near mid-supply at
+* ss, 1.08 V, -40 C, which the array at VDD passes through ---
 .subckt kavs_sw a b phi phib vdd vss
-XMN a phi  b vss sg13_lv_nmos w=2.5u l=0.13u   ; 300 ohm at VGS 0.9 V, tt
-XMP a phib b vdd sg13_lv_pmos w=5u   l=0.13u   ; twice n: the high side
+XMN a phi  b vss sg13_lv_nmos w=4u l=0.13u     ; carries the low side: about 300 ohm at 0.3 V, tt
+XMP a phib b vdd sg13_lv_pmos w=8u l=0.13u     ; twice n: the high side
 .ends kavs_sw
 
 * --- the ADC's reset of the array: a bench switch, open from t_rst ---
