@@ -373,7 +373,7 @@ each settled to the right one) and every flag row met.  Its findings:
 One reader measured the landed macro (main aa288ae) as a designer would: the sampling switch and
 array on OUT, light loads, input range, rppd corners, with CI from a clean clone and a reading of
 the benches and the datasheet ("Review of the landed macro").  Figures marked "run" come from
-the sign-off run of commit 260d827 that README's results tables name; "bench" from ``signoff sim``
+the sign-off run of commit 28c6593 that README's results tables name; "bench" from ``signoff sim``
 runs of the bench named, five corners, during the work.
 
 .. list-table::
@@ -391,8 +391,8 @@ runs of the bench named, five corners, during the work.
        4.0 pF
      - new bench kick (array reset to 0 V and to VDD behind a kit CMOS switch, 0.5 pF wiring,
        25 us), project rows kick_settle (at most 0.5 us), kick_overshoot (at most 10%)
-     - open, in the pending list with the best figures: 0.62 us at ss, 1.08 V, 85 C and 10.4%
-       at ff, 1.32 V, 85 C (bench; class A 0.83 to 1.11 us, 24 to 31%); three attempts in
+     - open, in the pending list with the best figures: 0.60 us at ss, 1.08 V, 85 C and 10.3%
+       at ff, 1.32 V, 85 C (run; class A 0.83 to 1.11 us, 24 to 31%, bench); three attempts in
        "Design failures", item 51
    * - RV5-2 light-load stability thin (7.4 dB of gain margin at 1 pF, ss, -40 C)
      - M
@@ -423,7 +423,8 @@ runs of the bench named, five corners, during the work.
        a long sleep, from a sleep 1 us after awake work and from the three nodes forced to either
        rail ("Design failures", item 44)
      - wake (eight cases), supply
-     - met: the wake moves by at most 23 ns between those states (class A, bench)
+     - met: the wake moved by at most 23 ns between those states on the class-A stage (bench);
+       on the class-AB stage the wake row takes the worst of the eight cases (run)
 
 7. Review of the plan for steps 4 to 6 (AR)
 --------------------------------------------

@@ -17,6 +17,7 @@ EMID mid 0 vdd 0 0.5
 * DUT 1: INP = 0.3 V + AC; INN = 0.3 V + the servo integrator
 VINP inp1 cm DC 0 AC 1
 XI1 vdd ib1 ibias_fix
+* AB tied to EN: awake as with READY up (class AB); PRE still resets the load gate
 X1  vdd 0 ib1 inp1 inn1 out1 vdd 0 vdd ok1 kavs_amp
 CF1 ok1 0 2f   ; a flop's input
 CL1 out1 0 5p

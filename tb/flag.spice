@@ -45,6 +45,7 @@ VCTL ctl 0 PWL(0 0 {tr0} 0 {trp} 1.2 {tr1} 0)
 XIA  vdd iba_s ctl ibias_ctl
 VIBA iba_s iba 0
 XSA  cm inpa 0 kavs_src
+* AB tied to EN: awake as with READY up (class AB); PRE still resets the load gate
 XFA  vdd 0 iba inpa oa oa en pre en oka kavs_amp
 CA   oa 0 5p
 CFA  oka 0 2f   ; a flop's input

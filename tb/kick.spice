@@ -48,6 +48,7 @@ XMP a phib b vdd sg13_lv_pmos w=8u l=0.13u     ; twice n: the high side
 VRST rst 0 PWL(0 1 {t_rst} 1 {t_rst+1n} 0)
 .model rsw sw vt=0.5 vh=0.01 ron=10 roff=1e15
 
+* AB tied to EN: awake as with READY up (class AB); PRE still resets the load gate
 * case 1: array reset to 0 V
 XS1 cm inp1 0 kavs_src
 XI1 vdd ib1 ibias_fix

@@ -13,6 +13,7 @@
 VDD vdd 0 {vdd}
 VCM cm 0 0.3
 
+* AB tied to EN: awake as with READY up (class AB); PRE still resets the load gate
 * 20 fF on OUT
 XI1 vdd ib1 ibias_fix
 X1  vdd 0 ib1 cm inn1 out1 vdd 0 vdd ok1 kavs_amp

@@ -15,6 +15,7 @@ VPR pre 0 PWL(0 0 1u 0 1.01u {vdd} 3u {vdd} 3.01u 0)
 
 * DUT: 0.3 V unity-gain buffer, 5 pF
 XI1 vdd ib ibias_fix
+* AB tied to EN: awake as with READY up (class AB); PRE still resets the load gate
 X1  vdd 0 ib cm out out en pre en ok kavs_amp
 CF  ok 0 2f   ; a flop's input
 CL  out 0 5p

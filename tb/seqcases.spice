@@ -73,6 +73,7 @@ XI1  vdda ib1 ibias_fix ion=0
 XE1  vdd 0 en1    enp1  kavs_drv
 XP1  vdd 0 pre_a1 prep1 kavs_drv
 XS1  vin inp1 0 kavs_src
+* AB from each case's READY through a drive buffer, as the sequencer drives it
 XB1  vdd 0 rdy1 abp1 kavs_drv
 XA1  vdda 0 ib1 inp1 o1 o1 enp1 prep1 abp1 ok1 kavs_amp
 CF1  ok1 0 2f   ; a flop's input

@@ -36,6 +36,7 @@ XS7 cm inp7 0 kavs_src
 * enabled: 0.3 V unity-gain buffer, 5 pF
 VDD1 vdd1 0 {vdd}
 XI1 vdd1 ib1 ibias_fix
+* AB tied to EN (awake as with READY up); asleep AB is low, as READY is
 X1  vdd1 0 ib1 inp1 out1 out1 en pre en ok1 kavs_amp
 CF1 ok1 0 2f   ; a flop's input
 CL1 out1 0 5p

@@ -11,6 +11,7 @@ VMID mid 0 0.6
 * DUT: open loop, 5 pF, input common mode 0.3 V
 VINP inp cm DC 0 AC 1
 XI1 vdd ib ibias_fix
+* AB tied to EN: awake as with READY up (class AB); PRE still resets the load gate
 X1  vdd 0 ib inp inn out vdd 0 vdd ok kavs_amp
 CF  ok 0 2f   ; a flop's input
 CL  out 0 5p

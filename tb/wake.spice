@@ -81,6 +81,8 @@ ADAC [d_pre1 d_pre2 d_pre3 d_pre4 d_pre5 d_pre6 d_pre7 d_pre8
 * while its EN is low.  Each macro built at deck level (as kavs_amp), so that
 * the core's inner nets can be probed ---
 .model hold sw vt={-vdd/2} vh=0.01 ron=100 roff=1e15
+* AB (class-AB enable) from each case's READY through a drive buffer, as the
+* sequencer drives it: the wake settles in class A.
 XI1 vdd ib1 ibias_fix
 XE1 vdd 0 en1    enp1  kavs_drv
 XP1 vdd 0 pre_a1 prep1 kavs_drv

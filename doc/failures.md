@@ -309,7 +309,9 @@ the review scripts named in the item.
     value as PRE falls, just out of the 1 mV band (wake-up 2.11 us); the model overshoots to
     0.362 V and rings 0.36 mV below (1.82 us).  At ss, -40 C the transistors' load current
     creeps from 45% to 97% of its final value over 1.4 us after it turns on, which neither the
-    bias state's single lag nor O1's coupling follows (fit rms 0.086 against 0.15).  Not fixed.
+    bias state's single lag nor O1's coupling follows (fit rms 0.086 against 0.15).  Not fixed.  In the
+    sign-off run of 28c6593, on the stage as built (the tie also while PRE, the EN switch in the
+    replica's stack), the miss is 5.7 to 20.1% over the five corners, the model early.
 
 49. **The model's sequencer bench failed case 11 at four of five fitted sets** (make logic on the
     class-AB sets: READY rose at 4.0 us, before case 11's EN fall at 4.01 us; case 10's EN fell
@@ -339,21 +341,24 @@ the review scripts named in the item.
        to 3 pF, Cc 3.5 to 4.5 pF: at best 0.49 to 0.54 us with 10.5 to 11.6% at ff, 85 C; a
        bypass capacitor across Rz and a 10 uA stage 2 gave nothing; a shorter driver is ruled
        out by the buffer gain at ff, 85 C.
-    2. A load of 16 fingers 1u/1u (gate area a quarter, PG follows O1 by 0.65 instead of 0.6 at
-       equal CAB): overshoot 8.6% at ff, 85 C, time 0.54 us at ss, 1.08 V, 85 C (the array at
+    2. A load of 16 fingers 1u/1u (gate area a quarter: PG follows O1 by 0.84 to 0.87, the
+       model's fit on the stage as built, against 0.64 measured on 32u/2u): overshoot 8.6% at ff, 85 C, time 0.54 us at ss, 1.08 V, 85 C (the array at
        VDD, pulled down by the driver, which class AB does not help).  8u/0.5u moved the
        quiescent point and gave 0.87 us.
     3. With the replica and the honest 25 us settling window (item 52), RB 1, 2, 4 and
        10 Mohm against Cc 3.5, 4.0 and 4.5 pF: the charge RB carries during the kick damps the
        overshoot, so a larger RB shortens the tail and grows the overshoot (10 Mohm: 12.8 to
        14.3%).  Kept RB 2 Mohm, Cc 4.0 pF: 0.62 us at ss, 1.08 V, 85 C and 10.4% at ff, 1.32 V,
-       85 C (Cc 3.5 pF: 0.53 us and 11.7%; 4.5 pF: 0.70 us and 9.3%).
+       85 C (Cc 3.5 pF: 0.53 us and 11.7%; 4.5 pF: 0.70 us and 9.3%), all with the bench's first,
+       504 ohm switch (item 55); with the 300 ohm switch, the sign-off run of 28c6593: 0.60 us and
+       10.3%.
     Both rows stay in the open list with their best figures.  Class A gave 0.83 to 1.11 us and
     24 to 34%.
 
 52. **The kick bench's settled value hid a 1.2 mV tail** (design review RVAB2-1: its last 1 us
     was 3 to 4 us, and the charge a kick drives through RB returns over RB times the loop's
-    Miller-multiplied CAB, 2 to 5 us).  At ff, 1.32 V, 85 C the time read 0.42 us against 1.38 us
+    Miller-multiplied CAB: 1.9 us at ff, 85 C in the review's probe with 1 Mohm; the model's fit
+    gives 1.2 to 2.7 us for the 2 Mohm built).  At ff, 1.32 V, 85 C the time read 0.42 us against 1.38 us
     to the true final value.  Fix: the run lasts 25 us and the settled value is its last 1 us;
     RB 2 Mohm (1 Mohm gave that tail).
 
@@ -377,3 +382,15 @@ the review scripts named in the item.
     three gates.  Fix: an EN-gated long switch in the sink stack (0.5u/2u) and 2 um lengths in
     the logic's devices that sit with VDD across them: 88.4 nA.  Still above the budget; the
     specification's row is met.
+
+55. **The kick bench's sampling switch was 504 ohm, not the 300 ohm it claimed** (found reading the
+    change before it landed: its comment gave 300 ohm at VGS 0.9 V, never simulated).  A dc sweep
+    of the transmission gate alone at 0.3 V: 504 ohm at tt, 1.2 V, 27 C with 2.5u/5u.  Fix:
+    4u/8u, 297 ohm at tt (190 to 580 ohm over the five corners, up to 18 kohm near mid-supply at
+    ss, 1.08 V, -40 C); the kick figures moved by at most 0.02 us and 0.1%.
+
+56. **One wake run stopped on "timestep too small"** (ff, 1.32 V, 85 C, at the EN edge of cases 5
+    to 8, on a variant with Cc 4.0 pF, RB 2 Mohm and the tie released by AB alone, before the
+    PRE term and the EN switch were added).  Not understood; the same deck with Cc 3.5 pF ran,
+    and every wake run of the stage as built (the sign-off runs of 260d827 and 28c6593 at five corners and
+    bench runs at three) finished.  Recorded as a risk to watch, not fixed.
