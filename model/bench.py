@@ -9,11 +9,14 @@ four decks (model/decks.py: ac with the fit's probes, among them PG over O1
 and the class-AB load against its gate, swing, step, wake),
 fits every parameter of model/kavs_amp.va to them (model/fit.py), simulates
 the model (build/model/kavs_amp.osdi, from `make model`) in the same decks
-and in a 1 kHz duty cycle, writes params.json, and prints "name = number"
-figures: the locked row's ugb_err_pct, the other errors, each beside the
-transistor and model values, avg_ua_1khz, and the fit's residuals.  Exits 1,
-printing no figure, when a simulation, a measure or a fit fails.  Decks,
-logs and raw files stay in $SIGNOFF_DIR/tr and $SIGNOFF_DIR/model.
+and in a 1 kHz duty cycle, runs the model with the committed card of the
+corner (model/params/CORNER.lib) in the open-loop deck, writes params.json,
+and prints "name = number" figures: the locked row's ugb_err_pct, the other
+errors, each beside the transistor and model values, avg_ua_1khz, the fit's
+residuals, and card_ugb_err_pct, the committed card against the
+transistors.  Exits 1, printing no figure, when a simulation, a measure or
+a fit fails, or the corner has no committed card.  Decks, logs and raw
+files stay in $SIGNOFF_DIR/tr, $SIGNOFF_DIR/model and $SIGNOFF_DIR/card.
 """
 
 import hashlib
@@ -41,6 +44,7 @@ from model.decks import CL, VCM  # noqa: E402
 VA = os.path.join(ROOT, "model", "kavs_amp.va")
 OSDI = os.path.join(ROOT, "build", "model", "kavs_amp.osdi")
 AMP = os.path.join(ROOT, "cir", "kavs_amp.spice")
+CARDS = os.path.join(ROOT, "model", "params")   # the committed cards, CORNER.lib
 WAKE_BAND = 1e-3          # V: the specification's 1 mV
 SETTLE = 1e-6             # s: settled values are means over the last 1 us
 SLEW_TOL = 0.01           # the slew calibration stops within 1% ...
@@ -465,6 +469,22 @@ def calibrate_slew(folder, dut, par, sr_tr, card, vdd):
     return step_run(folder, dut)
 
 
+def card_ugb(top, env, vdd):
+    """UGB and phase margin of the model with the committed card of this
+    corner, model/params/CORNER.lib, in the open-loop deck; run in
+    $SIGNOFF_DIR/card.  A missing card fails the bench."""
+    src = os.path.join(CARDS, env["SIGNOFF_CORNER"] + ".lib")
+    if not os.path.isfile(src):
+        raise BenchError("no committed card %s for this corner" % os.path.relpath(src, ROOT))
+    folder = os.path.join(top, "card")
+    prepare(folder, env)
+    shutil.copy(src, os.path.join(folder, "card.inc"))
+    dut = decks.Dut("model", env["SIGNOFF_HEADER"], ["card.inc"], decks.MODEL_PORTS, OSDI)
+    run(folder, "ac", decks.ac(dut, ROOT, vdd), ["ac.raw", "ac.txt"])
+    p = one_plot(folder, "ac.raw")
+    return ugb_pm(p.scale.real, p.get("h_out"))
+
+
 def main():
     env = environment()
     vdd = env["vdd"]
@@ -512,6 +532,11 @@ def main():
                                  d.scale, d.get("v(out)")) - wf_m["final"])
                    for k in range(decks.DUTY_N))
 
+    # the committed card of this corner (model/params/CORNER.lib, what users and
+    # the sequencer's d_cosim cases load) in the same open-loop deck, against
+    # the transistors of this run
+    ugb_card, pm_card = card_ugb(top, env, vdd)
+
     poles, zero = fit.poles_zero(par, CL)
     fig = [
         ("ugb_err_pct", 100 * abs(ugb_m - ugb_tr) / ugb_tr),
@@ -542,10 +567,18 @@ def main():
         ("rail1_fit_rms", info["rail1_rms"]),
         ("ab_coupling_fit_rms", info["cpl_rms"]), ("load_fit_rms", info["ld_rms"]),
     ]
+    # the committed card's figures stay out of params.json, which records this
+    # run's own fit
+    card_fig = [
+        ("card_ugb_err_pct", 100 * abs(ugb_card - ugb_tr) / ugb_tr),
+        ("card_ugb_hz", ugb_card),
+        ("card_pm_err_deg", abs(pm_card - pm_tr)),
+        ("card_pm_deg", pm_card),
+    ]
     if wf_tr["t_ok"] is not None:
         fig.insert(fig.index(("t_bias_ok_us_model", wf_m["t_ok"] * 1e6)),
                    ("t_bias_ok_us_tr", wf_tr["t_ok"] * 1e6))
-    for k, v in fig:
+    for k, v in fig + card_fig:
         if not math.isfinite(v):
             raise BenchError("figure %s is not finite" % k)
     with open(os.path.join(top, "params.json"), "w") as fh:
@@ -561,7 +594,7 @@ def main():
                    "params": {k: par[k] for k in PARAM_ORDER},
                    "figures": dict(fig)}, fh, indent=1, sort_keys=True)
         fh.write("\n")
-    for k, v in fig:
+    for k, v in fig + card_fig:
         print("%s = %.6g" % (k, v))
     return 0
 
