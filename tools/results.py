@@ -42,6 +42,8 @@ def view(config, figure):
     if "command" in bench:
         if config == "kavs_core":
             return "layout"
+        if figure.startswith("model.card_"):
+            return "model (the committed card of the corner, model/params) against extracted-core runs"
         return {"model": "model (fitted at the corner from extracted-core runs)",
                 "logic": "Icarus (logic); d_cosim with the model",
                 "flow": "routed netlist (ORFS)"}.get(bench["name"], "command")

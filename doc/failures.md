@@ -394,3 +394,16 @@ the review scripts named in the item.
     PRE term and the EN switch were added).  Not understood; the same deck with Cc 3.5 pF ran,
     and every wake run of the stage as built (the sign-off runs of 260d827 and 28c6593 at five corners and
     bench runs at three) finished.  Recorded as a risk to watch, not fixed.
+
+57. **The committed model cards missed the transistors' unity-gain bandwidth by up to 11.3%**
+    (the specification's 10% at each corner).  Cause: model/params was last made (`make
+    model-params`) from a run at 3a38987, the class-AB prototype; stage 2 changed after it (Cc
+    from 3.5 to 4.0 pF, the replica's EN switch, the PRE tie) and the cards were not made again.
+    Each sign-off run refits the model and judged only that fit (row model_ugb), so nothing held
+    the cards that users and the sequencer's d_cosim cases load against the transistors.  Fix:
+    the model bench also runs the committed card of its corner in the open-loop deck, beside the
+    transistors of the same run (project row model_card_ugb, at most 10%).  On the old cards the
+    sign-off run of d37aa7b gave 10.41% at tt, 8.96% at ss, -40 C, 11.28% at ss, 85 C, 10.85% at
+    ff, 85 C and 9.21% at ff, -40 C, the model optimistic and its phase margin 3.8 to 5.0 deg low.
+    The cards were made again from that run; the model bench with them at ss, 1.08 V, 85 C
+    (`signoff sim`) gave 0.61%, the fit's own model_ugb, and the logic bench passed on them.
