@@ -8,12 +8,13 @@ below), the review of the first cut (FC-1 to FC-9, "Review of the first cut"), t
 planned bias-generator change (RV-1 to RV-10, section 4), and the two reviews of the bias-present
 flag, of its plan (RV3-1 to RV3-6) and of the flag as built (RV4, section 5), the review of the
 landed macro (RV5, section 6), the review of the plan for steps 4 to 6 (AR, section 7) and the two
-reviews of the class-AB stage (RVAB and RVAB2, section 8).  Severity: S serious,
+reviews of the class-AB stage (RVAB and RVAB2, section 8), and findings read against the landed
+macro (LF, section 9).  Severity: S serious,
 M minor, L low; the plan's reviews used O (ordinary operation), L (limits and mode changes) and B
 (budgets).
 
-Figures named "extracted" come from the sign-off run of commit b04ff46 that README's results tables
-name (sections 1 to 4 were first written from the run of f2fc49d and brought up to date from this one), on
+Figures named "extracted" come from the sign-off run of commit b04ff46 (sections 1 to 4 were first
+written from the run of f2fc49d and brought up to date from this one), on
 the macro with the drawn core's extracted netlist (the other blocks schematic, with
 estimated wire loads); "schematic" from ``signoff sim`` runs of 2026-12-25 with ``--schematic`` or
 before the core was drawn; "review" from the reviewer's scripts (section 4).
@@ -340,9 +341,10 @@ each settled to the right one) and every flag row met.  Its findings:
      - M
      - none in the circuit: the specification fixes the bias input at 1 uA, and the flag's job
        (FC-8) is a missing or collapsed bias; an absolute trip at 0.5 uA would need an absolute
-       reference that the macro does not have.  The datasheet asks for 0.75 to 1.5 uA, where the
-       reviewer's wake runs gave READY within 1 mV (at 0.5 uA too), and says that no other row was
-       run away from 1 uA
+       reference that the macro does not have.  The datasheet asks for 0.75 to 1.5 uA, says that
+       READY's 1 mV holds at a 1 uA bias input (at 0.75 uA READY was seen to rise before OUT was
+       within 1 mV: slow, 1.08 V, -40 C, OUT left at VDD) and that no other row was run away from
+       1 uA
      - row flag_trip_up (a bias input 25% low reads present); reviewer's wake_ib runs
      - accepted, stated in the datasheet's known limits
    * - RV4-2 a supply ramp with EN already high: READY rose at VDD 0.59 to 0.95 V (OUT up to
@@ -373,7 +375,8 @@ each settled to the right one) and every flag row met.  Its findings:
 One reader measured the landed macro (main aa288ae) as a designer would: the sampling switch and
 array on OUT, light loads, input range, rppd corners, with CI from a clean clone and a reading of
 the benches and the datasheet ("Review of the landed macro").  Figures marked "run" come from
-the sign-off run of commit 28c6593 that README's results tables name; "bench" from ``signoff sim``
+the sign-off run of commit 28c6593 (the run of b8c2437, which README's results tables name, gave
+the same figures); "bench" from ``signoff sim``
 runs of the bench named, five corners, during the work.
 
 .. list-table::
@@ -596,3 +599,26 @@ Cc 4.0 pF, the tie also while PRE, an EN switch in the replica's sink stack, N_R
        run under mismatch
      - row offset
      - open as a note
+
+9. Findings read against the landed macro (LF)
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 6 30 25 25
+
+   * - finding
+     - sev.
+     - fix, or reason for none
+     - test or run
+     - status
+   * - LF-1 the committed model cards, stale, missed the transistors' UGB by up to 11.3%
+     - S
+     - cards made again from the sign-off run of d37aa7b ("Design failures", item 57)
+     - row model_card_ugb
+     - met (run of b8c2437)
+   * - LF-2 datasheet: READY at 0.75 uA, IBIAS's level, the absent-bias current, AB's state in the rows
+     - M
+     - the datasheet and README corrected
+     - bias bench (ib_c), row seq_absent_idd
+     - done

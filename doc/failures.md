@@ -405,5 +405,6 @@ the review scripts named in the item.
     transistors of the same run (project row model_card_ugb, at most 10%).  On the old cards the
     sign-off run of d37aa7b gave 10.41% at tt, 8.96% at ss, -40 C, 11.28% at ss, 85 C, 10.85% at
     ff, 85 C and 9.21% at ff, -40 C, the model optimistic and its phase margin 3.8 to 5.0 deg low.
-    The cards were made again from that run; the model bench with them at ss, 1.08 V, 85 C
-    (`signoff sim`) gave 0.61%, the fit's own model_ugb, and the logic bench passed on them.
+    The cards were made again from that run; with them the sign-off run of b8c2437 gave 0.48 to
+    1.38% (each corner equal to the fit's own model_ugb, the fit equal to the cards parameter for
+    parameter), and the logic bench's d_cosim cases passed on them.
