@@ -532,9 +532,9 @@ def main():
                                  d.scale, d.get("v(out)")) - wf_m["final"])
                    for k in range(decks.DUTY_N))
 
-    # the committed card of this corner (model/params/CORNER.lib, what users and
-    # the sequencer's d_cosim cases load) in the same open-loop deck, against
-    # the transistors of this run
+    # the committed card of this corner (model/params/CORNER.lib, what users
+    # load; CORNER.json, the same parameters, feeds the sequencer's d_cosim
+    # cases) in the same open-loop deck, against the transistors of this run
     ugb_card, pm_card = card_ugb(top, env, vdd)
 
     poles, zero = fit.poles_zero(par, CL)
