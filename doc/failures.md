@@ -404,7 +404,9 @@ the review scripts named in the item.
     the model bench also runs the committed card of its corner in the open-loop deck, beside the
     transistors of the same run (project row model_card_ugb, at most 10%).  On the old cards the
     sign-off run of d37aa7b gave 10.41% at tt, 8.96% at ss, -40 C, 11.28% at ss, 85 C, 10.85% at
-    ff, 85 C and 9.21% at ff, -40 C, the model optimistic and its phase margin 3.8 to 5.0 deg low.
+    ff, 85 C and 9.21% at ff, -40 C, the model optimistic; single-corner runs of the model bench
+    (`signoff sim`) on the same tree gave the same figures and the card's phase margin 3.8 to 5.0
+    deg low.
     The cards were made again from that run; with them the sign-off run of b8c2437 gave 0.48 to
     1.38% (each corner equal to the fit's own model_ugb, the fit equal to the cards parameter for
     parameter), and the logic bench's d_cosim cases passed on them.
